@@ -1,0 +1,49 @@
+* ARCLO bench environment
+* Supply, reference, LO, RF, clock, controls and the IF load around one
+* instance whose nodes are named as the block's pins. The including deck sets
+* ramp (1: the supply rises from 0 over t_ramp), lo_held (1: LOP 1.4 V,
+* LON 0.6 V), rf_amp (V peak a side), rf_hz, the reset release t_release, load
+* and the code bits ci5 .. ci0 (0 or 1).
+
+* supply and reference
+VDD vdd 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+IREF vdd iref 50u
+
+* LO: antiphase sines around 1.0 V, 0.4 V peak a side, 50 ohm a side
+VLOP lop_s 0 DC {1.0+0.4*lo_held} SIN({1.0+0.4*lo_held} {0.4*(1-lo_held)} 2.4G 0 0 0)
+VLON lon_s 0 DC {1.0-0.4*lo_held} SIN({1.0-0.4*lo_held} {0.4*(1-lo_held)} 2.4G 0 0 180)
+RLOP lop_s lop 50
+RLON lon_s lon 50
+
+* RF: antiphase tone at 0.9 V, 50 ohm a side
+VRFP rfp_s 0 DC 0.9 SIN(0.9 {rf_amp} {rf_hz} 0 0 0)
+VRFN rfn_s 0 DC 0.9 SIN(0.9 {rf_amp} {rf_hz} 0 0 180)
+RRFP rfp_s rfp 50
+RRFN rfn_s rfn 50
+
+* calibration clock: 50 MHz, 100 ps edges, 50 ohm
+VCLK clk_s 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
+RCLK clk_s clk 50
+
+* controls: reset released at t_release, LOAD and CODE_IN static
+VRST rst_s 0 PWL(0 0 {t_release} 0 {t_release+100p} {vdd})
+RRST rst_s rst_n 50
+VLOAD load_s 0 {load*vdd}
+RLOAD load_s load 50
+VCI5 ci5_s 0 {ci5*vdd}
+VCI4 ci4_s 0 {ci4*vdd}
+VCI3 ci3_s 0 {ci3*vdd}
+VCI2 ci2_s 0 {ci2*vdd}
+VCI1 ci1_s 0 {ci1*vdd}
+VCI0 ci0_s 0 {ci0*vdd}
+RCI5 ci5_s ci5 50
+RCI4 ci4_s ci4 50
+RCI3 ci3_s ci3 50
+RCI2 ci2_s ci2 50
+RCI1 ci1_s ci1 50
+RCI0 ci0_s ci0 50
+
+* IF load: 1 pF a side, 20 kohm across
+CIFP ifp 0 1p
+CIFN ifn 0 1p
+RIF ifp ifn 20k

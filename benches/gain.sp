@@ -1,0 +1,48 @@
+ARCLO conversion gain after calibration
+* Run 1 searches with the RF input at its bias and the LO running. Run 2 holds
+* the search in reset, loads run 1's code and mixes a 2.41 GHz tone; the post
+* takes the 10 MHz IF amplitude over two IF periods against the RF pin tone.
+.include ../top/arclo.spice
+.param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G t_release=60n load=0
+.param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
+.include environment.inc
+
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
++ code5 code4 code3 code2 code1 code0 done arclo
+
+.control
+save v(ifp) v(ifn) v(rfp) v(rfn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
+
+* run 1: the search
+tran 10p 400n 0 20p
+let half = v(vdd)[0] / 2
+let last = length(v(done)) - 1
+let done1 = v(done)[last] > half
+let b5 = v(code5)[last] > half
+let b4 = v(code4)[last] > half
+let b3 = v(code3)[last] > half
+let b2 = v(code2)[last] > half
+let b1 = v(code1)[last] > half
+let b0 = v(code0)[last] > half
+let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
+echo "search_done = $&done1"
+echo "search_code = $&code"
+
+* run 2: the code loaded, a 2.41 GHz tone of 5 mV a side
+alterparam load=1
+alterparam t_release=1
+alterparam rf_amp=5m
+alterparam ci5=$&b5
+alterparam ci4=$&b4
+alterparam ci3=$&b3
+alterparam ci2=$&b2
+alterparam ci1=$&b1
+alterparam ci0=$&b0
+reset
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 10p 300n 0 10p
+let ifd = v(ifp) - v(ifn)
+let rfd = v(rfp) - v(rfn)
+wrdata gain.txt ifd rfd
+.endc
+.end

@@ -1,0 +1,46 @@
+ARCLO input-referred noise (estimate)
+* An estimate: ngspice has no periodic noise analysis. .noise at 5 MHz on a
+* copy with the quad held and the coupling capacitors shorted gives the IF
+* output noise; the post divides it by the conversion gain that a transient
+* of the normal block, coupling capacitors in place, gives at the same corner.
+.include ../top/arclo_cshort.spice
+.option sparse
+.param ramp=0 t_ramp=100n lo_held=0 rf_amp=5m rf_hz=2.41G t_release=1 load=1
+.param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
+.include environment.inc
+
+* normal block: LO running, 2.41 GHz tone, code 32 loaded
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
++ code5 code4 code3 code2 code1 code0 done arclo
+
+* noise copy: quad held, gates driven through 50 ohm at VG, its own load
+IREFN vdd nref 50u
+VNLP nlop_s 0 1.4
+VNLN nlon_s 0 0.6
+RNLP nlop_s nlop 50
+RNLN nlon_s nlon 50
+ENGP ngp 0 nvg 0 1
+ENGN ngn 0 nvg 0 1
+VNAC ngp nrfp_g DC 0 AC 0.5
+VNACN ngn nrfn_g DC 0 AC -0.5
+RNGP nrfp_g nrfp 50
+RNGN nrfn_g nrfn 50
+XNZ vdd 0 nrfp nrfn nlop nlon nifp nifn nref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
++ ncode5 ncode4 ncode3 ncode2 ncode1 ncode0 ndone nvg arclo_cshort
+CNFP nifp 0 1p
+CNFN nifn 0 1p
+RNIF nifp nifn 20k
+
+.control
+noise v(nifp,nifn) VNAC lin 1 5meg 5meg
+let vout = onoise_spectrum[0]
+echo "noise_out = $&vout"
+print all
+destroy all
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 10p 300n 0 10p
+let ifd = v(ifp) - v(ifn)
+let rfd = v(rfp) - v(rfn)
+wrdata gain.txt ifd rfd
+.endc
+.end

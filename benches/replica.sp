@@ -1,0 +1,49 @@
+ARCLO replica loop gain
+* Quad held. A series source between the amplifier's output and VLG breaks the
+* loop for AC only; VLG carries the replica's and both core loads' gates. The
+* post takes T = -v(ampo)/v(vlg) and its phase margin.
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+VLOP lop_s 0 1.4
+VLON lon_s 0 0.6
+RLOP lop_s lop 50
+RLON lon_s lon 50
+VRFP rfp_s 0 0.9
+VRFN rfn_s 0 0.9
+RRFP rfp_s rfp 50
+RRFN rfn_s rfn 50
+
+* mid code, comparator idle
+VD5 d5 0 {vdd}
+VD0 d0 0 0
+VEN en 0 0
+VCK ck 0 0
+
+Xbias vdd 0 iref vbn vbp vg arclo_bias
+Xrfin rfp rfn rfgp rfgn vg 0 arclo_rfin
+Xcore vdd 0 rfgp rfgn lop lon ifp ifn vbn vlg arclo_core
+Xreplica vdd 0 vbn vg lop lon vbp vlg ampo arclo_replica
+VINJ vlg ampo DC 0 AC 1
+Xdac vdd 0 vbp ifp ifn d5 d0 d0 d0 d0 d0 arclo_trimdac
+Xcomp vdd 0 ifp ifn ck en cmp arclo_comp
+CCMP cmp 0 5f
+CWIP ifp 0 20f
+CWIN ifn 0 20f
+CIFP ifp 0 1p
+CIFN ifn 0 1p
+RIF ifp ifn 20k
+
+.control
+op
+let vlg_v = v(vlg)
+let margin = vlg_v - 0.15
+let top = v(vdd) - 0.15 - vlg_v
+if top < margin
+  let margin = top
+end
+echo "vlg_v = $&vlg_v"
+echo "vlg_margin_v = $&margin"
+ac dec 40 1k 20G
+wrdata loop.txt v(ampo) v(vlg)
+.endc
+.end

@@ -1,0 +1,125 @@
+ARCLO design review
+===================
+
+The plan was reviewed before any design work by reviewers who had no part in
+it, working concrete cases through it by hand. A second reading of the plan
+added cases R2-1 to R2-3. Each finding below names its fix, or the reason for
+none, and the row, bench or run that covers it. Figures quoted here come from
+the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - serious
+     - At ss, -40 C, 1.62 V a pfet_01v8 triode load needs its gate below 0 V
+       (\|Vt\| near 1.14 V), so the IF nodes collapse.
+     - Loads and the replica load are pfet_01v8_lvt; VLG comes from a
+       two-stage amplifier that swings from 0.15 V to VDD - 0.15 V.
+     - replica bench (vlg_v, vlg_margin_v); rows if_common_mode and
+       conversion_gain at ss_cold
+   * - DR-2
+     - serious
+     - At ff, 105 C the tails lose V_DS headroom and the replica, fed from a
+       saturated mirror, misses it: IF common mode 1.11 to 1.21 V.
+     - The replica is a 1:4 copy of the whole branch (tail, pair, quad device,
+       load, DAC share); the tails run at gm/ID 12 with L 1 um; the gate-bias
+       string sets the tails' V_DS through a pair-density device over a
+       res_high_po segment. The string current comes from IREF and does not yet
+       track 1/R (listed in signoff/pending).
+     - row if_common_mode; startup bench prints tail_vds_v
+   * - DR-3
+     - moderate
+     - With source degeneration the 4kT R_S term and the loads' channel noise
+       push the estimate to 15.3 nV/rtHz.
+     - No degeneration; the load PMOS carries under half of the branch current.
+     - row input_noise
+   * - DR-4
+     - moderate
+     - At ss, -40 C a narrow quad device needs V_GS 0.72 V at 75 uA, which
+       pushes the pair into triode at each LO crossing.
+     - Quad devices 24 um at L 0.15 um: V_GS 0.61 V tt, 0.69 V ss cold (no body
+       effect) at 75 uA, fT 16 GHz. The ss_cold margin is still thin.
+     - row conversion_gain at ss_cold
+   * - DR-5
+     - moderate
+     - A comparator clocked after DONE kicks 40 to 65 fC into each IF node per
+       cycle and puts a 50 MHz spur on the IF.
+     - COMP_EN from the search gates the comparator's clock: idle in reset and
+       after DONE.
+     - rows startup_settle, conversion_gain (comparator idle); logic tests
+   * - DR-6
+     - serious
+     - With R_L 9 k the LSB reaches 1.53 mV at res high, 105 C, 1.98 V, and
+       at R_eff 3.0 k the range at 1.62 V is 28.4 mV.
+     - R_L 8 kohm a side.
+     - rows trim_range, trim_lsb at every corner
+   * - DR-7
+     - serious
+     - With I_u fixed by IREF, range and LSB leave a +-3% window for I_u over
+       corners.
+     - I_u is meant to follow 1/R of res_high_po; see the arclo_bias notes for
+       what the first cut builds.
+     - rows trim_range, trim_lsb at every corner
+   * - DR-8
+     - moderate
+     - Compensated by the load gates alone, the replica loop has 30 to 48 deg
+       of phase margin at res high, 105 C, 1.98 V.
+     - Miller compensation of the two-stage amplifier (2 pF with a nulling
+       resistor).
+     - row replica_phase_margin
+   * - DR-9
+     - serious
+     - With an nfet_01v8 pair, 1/f noise dominates at 5 MHz: 25 to 29 nV/rtHz.
+     - nfet_01v8_lvt pair, gm/ID 15, W*L 11.2 um^2.
+     - row input_noise
+   * - DR-10
+     - moderate
+     - A 13 um^2 StrongARM input pair with 1 um^2 latch pairs gives an offset
+       sigma near 3.2 mV; a SAR can leave 1 LSB.
+     - Input pair W*L >= 30 um^2, latch NMOS >= 6 um^2, PMOS >= 4 um^2; 1 LSB
+       in the after-trim budget.
+     - rows comparator_offset, offset_trim
+   * - DR-11
+     - moderate
+     - Driven at the RF pins, the IF bandwidth bench sees the coupling
+       high-pass and can never fail.
+     - ifbw and noise use a composition with the coupling capacitors shorted,
+       the gates driven through 50 ohm at VG; -3 dB against 100 kHz.
+     - row if_bandwidth; tests/test_measure.py (the high-pass trap)
+   * - DR-12
+     - moderate
+     - Start-up with the LO running and comparator ramps cost more CPU time
+       than CI has.
+     - startup and replica with the quad held; comparator offset by a 12-step
+       bisection.
+     - CI wall time, recorded with each results table
+   * - R2-1
+     - serious
+     - Released 100 ns after power-up, the search decides while the bias and
+       IF common mode still move, and keeps a wrong code.
+     - RST_N must stay low until 1 us after VDD and the LO are valid (pin
+       table). The cal bench ramps the supply and releases RST_N exactly 1 us
+       after the ramp ends.
+     - row cal_time, offset_trim (cal bench)
+   * - R2-2
+     - serious
+     - No bench measures conversion gain on the extracted core, so the layout's
+       2.4 GHz losses would never be simulated.
+     - Once arclo_core is drawn its extracted netlist replaces the schematic in
+       the gain and ifbw benches (signoff's layout key); until then both rows
+       are judged on the schematic and the drawn core is listed as pending.
+     - signoff/pending (arclo_core)
+   * - R2-3
+     - moderate
+     - Dividing .noise by the gain of the C_c-shorted copy leaves out the
+       coupling loss and reads 5% low.
+     - The noise bench runs .noise on the shorted copy only and divides by the
+       transient gain of the normal block in the same deck.
+     - row input_noise

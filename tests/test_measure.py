@@ -1,0 +1,260 @@
+"""Known-answer tests of the bench measurements"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def uneven_time(stop, count, seed=3):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.8, count)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t * stop / t[-1]
+
+
+# tone amplitude
+
+def test_tone_amplitude_known_answer():
+    t = uneven_time(300e-9, 60000)
+    wave = 0.010 * np.sin(2 * math.pi * 10e6 * t + 0.4) + 0.8 + 0.003 * np.sin(2 * math.pi * 2.4e9 * t)
+    assert measure.tone_amplitude(t, wave, 10e6, 100e-9, 300e-9) == pytest.approx(0.010, rel=2e-3)
+
+
+def test_tone_amplitude_separates_two_tones():
+    t = uneven_time(300e-9, 200000)
+    wave = 0.004 * np.cos(2 * math.pi * 2.41e9 * t) + 0.050 * np.sin(2 * math.pi * 10e6 * t)
+    assert measure.tone_amplitude(t, wave, 2.41e9, 100e-9, 300e-9) == pytest.approx(0.004, rel=5e-3)
+    assert measure.tone_amplitude(t, wave, 10e6, 100e-9, 300e-9) == pytest.approx(0.050, rel=2e-3)
+
+
+def test_tone_amplitude_needs_whole_periods():
+    t = uneven_time(300e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.sin(2 * math.pi * 10e6 * t), 10e6, 100e-9, 250e-9 + 3e-9)
+
+
+def test_tone_amplitude_window_outside_record():
+    t = uneven_time(300e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(t, np.sin(2 * math.pi * 10e6 * t), 10e6, 200e-9, 400e-9)
+
+
+# gain post
+
+def write_gain_case(folder, if_amplitude, rf_amplitude, done):
+    t = uneven_time(300e-9, 100000)
+    if_wave = if_amplitude * np.sin(2 * math.pi * 10e6 * t)
+    rf_wave = rf_amplitude * np.sin(2 * math.pi * 2.41e9 * t)
+    rows = np.column_stack([t, if_wave, t, rf_wave])
+    np.savetxt(folder / "gain.txt", rows)
+    (folder / "run.log").write_text(f"search_done = {done}\n")
+
+
+def test_gain_known_answer(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 1)
+    figures = measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+    assert figures["cg_db"] == pytest.approx(20 * math.log10(4), abs=0.05)
+
+
+def test_gain_swapped_is_negative(tmp_path):
+    write_gain_case(tmp_path, 0.010, 0.040, 1)
+    figures = measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+    assert figures["cg_db"] == pytest.approx(-20 * math.log10(4), abs=0.05)
+
+
+def test_gain_refused_before_done(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 0)
+    with pytest.raises(MeasureError):
+        measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+
+
+def test_gain_garbled_file(tmp_path):
+    (tmp_path / "gain.txt").write_text("0 1 0 2\n1e-9 nonsense 1e-9 3\n")
+    (tmp_path / "run.log").write_text("search_done = 1\n")
+    with pytest.raises(MeasureError):
+        measure.post_gain(tmp_path, 0, 1e-9, 10e6, 2.41e9)
+
+
+def test_gain_missing_file(tmp_path):
+    (tmp_path / "run.log").write_text("search_done = 1\n")
+    with pytest.raises(MeasureError):
+        measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+
+
+def test_gain_missing_done_line(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 1)
+    (tmp_path / "run.log").write_text("nothing here\n")
+    with pytest.raises(MeasureError):
+        measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+
+
+# settling
+
+def test_settle_known_answer():
+    t = np.linspace(0, 1e-6, 20001)
+    wave = 1.05 - 0.5 * np.exp(-(t - 100e-9).clip(0) / 50e-9) * (t >= 100e-9) - 0.5 * (t < 100e-9)
+    settle, final = measure.settle_time(t, wave, 100e-9, 0.01, 20e-9)
+    assert final == pytest.approx(1.05, abs=1e-4)
+    assert settle == pytest.approx(50e-9 * math.log(0.5 / 0.01), rel=0.01)
+
+
+def test_settle_from_above_and_below_agree():
+    t = np.linspace(0, 1e-6, 20001)
+    decay = np.exp(-t / 80e-9)
+    below, _ = measure.settle_time(t, 1.0 - 0.3 * decay, 0, 0.01, 20e-9)
+    above, _ = measure.settle_time(t, 1.0 + 0.3 * decay, 0, 0.01, 20e-9)
+    assert below == pytest.approx(above, rel=1e-3)
+    assert below == pytest.approx(80e-9 * math.log(30), rel=0.01)
+
+
+def test_settle_never():
+    t = np.linspace(0, 1e-6, 2001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, 1.0 + 0.1 * np.sin(2 * math.pi * 20e6 * t) * (t > 0.5e-6) + 0.5 * (t > 0.9999e-6), 0, 0.01, 20e-9)
+
+
+# corner frequency
+
+def test_corner_frequency_single_pole():
+    f = np.logspace(4, 9, 501)
+    response = 3.0 / (1 + 1j * f / 30e6)
+    assert measure.corner_frequency(f, response, 1e5) == pytest.approx(30e6, rel=0.01)
+
+
+def test_corner_frequency_peaking_referenced_low():
+    f = np.logspace(4, 12, 801)
+    high_pass = (1j * f / 4e6) / (1 + 1j * f / 4e6)
+    response = high_pass / (1 + 1j * f / 30e6)
+    # a coupling high-pass left in the path: referenced at 100 kHz the corner reads far too high
+    assert measure.corner_frequency(f, response, 1e5) > 100e6
+
+
+def test_corner_frequency_never():
+    f = np.logspace(4, 7, 101)
+    with pytest.raises(MeasureError):
+        measure.corner_frequency(f, 1 / (1 + 1j * f / 30e6), 1e5)
+
+
+# phase margin
+
+def two_pole_loop(f, gain, p1, p2):
+    return gain / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def test_phase_margin_known_answer():
+    f = np.logspace(3, 10, 2001)
+    loop = two_pole_loop(f, 1000, 10e3, 10e6)
+    margin, unity = measure.phase_margin(f, loop)
+    # unity near 7.86 MHz, margin 180 - 90 - atan(0.786) = 51.8 deg
+    assert unity == pytest.approx(7.86e6, rel=0.01)
+    assert margin == pytest.approx(51.8, abs=0.3)
+
+
+def test_phase_margin_wider_second_pole_is_better():
+    f = np.logspace(3, 10, 2001)
+    low, _ = measure.phase_margin(f, two_pole_loop(f, 1000, 10e3, 10e6))
+    high, _ = measure.phase_margin(f, two_pole_loop(f, 1000, 10e3, 100e6))
+    assert high > low + 20
+
+
+def test_phase_margin_positive_feedback_refused():
+    f = np.logspace(3, 10, 201)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, -two_pole_loop(f, 1000, 10e3, 10e6))
+
+
+# trim
+
+def test_trim_known_answer():
+    codes = np.arange(64)
+    differential = 0.0012 * (31.5 - codes) + 0.003
+    span, lsb = measure.trim_figures(codes, differential)
+    assert span == pytest.approx(0.0012 * 31.5, rel=1e-6)
+    assert lsb == pytest.approx(0.0012, rel=1e-6)
+
+
+def test_trim_largest_step_found_in_either_half():
+    codes = np.arange(64)
+    steps = np.full(63, 0.001)
+    steps[5] = 0.0018
+    first = -np.concatenate(([0], np.cumsum(steps)))
+    steps = np.full(63, 0.001)
+    steps[58] = 0.0018
+    second = -np.concatenate(([0], np.cumsum(steps)))
+    assert measure.trim_figures(codes, first)[1] == pytest.approx(0.0018)
+    assert measure.trim_figures(codes, second)[1] == pytest.approx(0.0018)
+
+
+def test_trim_span_takes_the_shorter_side():
+    codes = np.arange(64)
+    values = 0.001 * (31.5 - codes)
+    values[:32] *= 1.5
+    span, _ = measure.trim_figures(codes, values)
+    assert span == pytest.approx(0.001 * 31.5, rel=0.02)
+    span_reversed, _ = measure.trim_figures(codes[::-1], values[::-1])
+    assert span_reversed == pytest.approx(span)
+
+
+def test_trim_wrong_sign_refused():
+    codes = np.arange(64)
+    with pytest.raises(MeasureError):
+        measure.trim_figures(codes, 0.001 * (codes - 31.5))
+
+
+def test_trim_missing_code_refused():
+    with pytest.raises(MeasureError):
+        measure.trim_figures(np.arange(63), 0.001 * (31.5 - np.arange(63)))
+
+
+# files
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "x.txt"
+    path.write_text("0 1\n1 2 3\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, 1)
+
+
+def test_log_value(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("a = 1\nsearch_done = 0\nsearch_done = 1.000000e+00\n")
+    assert measure.log_value(path, "search_done") == 1.0
+    path.write_text("search_done = banana\n")
+    with pytest.raises(MeasureError):
+        measure.log_value(path, "search_done")
+
+
+# slots and noise
+
+def test_slot_samples_known_answer():
+    t = np.linspace(0, 3200e-9, 32001)
+    staircase = np.floor(t / 50e-9) * 1e-3
+    values = measure.slot_samples(t, staircase, 50e-9, 64, 2e-9)
+    assert values[0] == pytest.approx(0.0, abs=1e-9)
+    assert values[63] == pytest.approx(63e-3, rel=1e-6)
+
+
+def test_slot_samples_short_record():
+    t = np.linspace(0, 3000e-9, 3001)
+    with pytest.raises(MeasureError):
+        measure.slot_samples(t, t, 50e-9, 64, 2e-9)
+
+
+def test_noise_known_answer(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 1)
+    (tmp_path / "run.log").write_text("noise_out = 4.0e-8\n")
+    figures = measure.post_noise(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+    assert figures["vn_nv"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_noise_missing_line(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 1)
+    (tmp_path / "run.log").write_text("nothing\n")
+    with pytest.raises(MeasureError):
+        measure.post_noise(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)

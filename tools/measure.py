@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""ARCLO bench measurements"""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file: x, y1, x, y2 ... ; returns x and the y columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    x = data[:, 0]
+    if np.any(np.diff(x) < 0):
+        raise MeasureError(f"{path}: the first column does not rise")
+    return x, [data[:, 2 * index + 1] for index in range(count)]
+
+
+def read_complex(path, count):
+    """Complex columns of wrdata for .ac: freq, re1, im1, freq, re2, im2 ..."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != 3 * count:
+            raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {3 * count}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(count)]
+
+
+# waveform measures
+
+def _window(t, v, start, stop):
+    if not start < stop:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    return grid, np.interp(grid, t, v)
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Peak amplitude of one tone, by a single-bin Fourier integral over whole periods."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"the window holds {periods:.4f} periods of {frequency:g} Hz, not a whole number")
+    grid, values = _window(t, v, start, stop)
+    phase = 2 * math.pi * frequency * grid
+    real = np.trapezoid(values * np.cos(phase), grid)
+    imaginary = np.trapezoid(values * np.sin(phase), grid)
+    return 2 * math.hypot(real, imaginary) / (stop - start)
+
+
+def window_mean(t, v, start, stop):
+    grid, values = _window(t, v, start, stop)
+    return np.trapezoid(values, grid) / (stop - start)
+
+
+def settle_time(t, v, start, tolerance, final_span):
+    """Time after start until v stays within tolerance of its final value (the mean of the last final_span)."""
+    final = window_mean(t, v, t[-1] - final_span, t[-1])
+    outside = np.nonzero((np.abs(v - final) > tolerance) & (t >= start))[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError("the signal never settles within the record")
+    # interpolate the crossing back into the band
+    t0, t1, e0, e1 = t[last], t[last + 1], abs(v[last] - final), abs(v[last + 1] - final)
+    crossing = t0 + (t1 - t0) * (e0 - tolerance) / (e0 - e1) if e0 != e1 else t1
+    return max(crossing - start, 0.0), final
+
+
+def corner_frequency(frequency, magnitude, reference, drop_db=3.0):
+    """First frequency above reference where |H| falls drop_db below |H(reference)| (log interpolation)."""
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    if not frequency[0] <= reference <= frequency[-1]:
+        raise MeasureError(f"reference {reference:g} Hz lies outside the sweep")
+    decibels = 20 * np.log10(np.abs(magnitude))
+    level = np.interp(math.log10(reference), np.log10(frequency), decibels) - drop_db
+    above = np.nonzero((frequency > reference) & (decibels < level))[0]
+    if len(above) == 0:
+        raise MeasureError("the response never falls by the drop within the sweep")
+    index = above[0]
+    f0, f1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    d0, d1 = decibels[index - 1], decibels[index]
+    return 10 ** (f0 + (f1 - f0) * (d0 - level) / (d0 - d1))
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain T (T > 0 at low frequency)."""
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the first frequency")
+    if np.real(loop_gain[0]) <= 0:
+        raise MeasureError("the loop gain is not positive at low frequency: the loop is not negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below 1 within the sweep")
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    m0, m1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+    share = m0 / (m0 - m1)
+    unity = 10 ** (math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1])))
+    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return 180.0 + angle, unity
+
+
+def trim_figures(codes, differential):
+    """Span each side of mid code and the largest step between adjacent codes, from a sweep of all codes."""
+    codes = np.asarray(codes)
+    differential = np.asarray(differential, dtype=float)
+    if sorted(codes.tolist()) != list(range(64)):
+        raise MeasureError("the sweep does not hold each of the 64 codes once")
+    order = np.argsort(codes)
+    values = differential[order]
+    middle = (values[31] + values[32]) / 2
+    steps = np.diff(values)
+    if np.any(steps >= 0):
+        raise MeasureError("the IF difference does not fall at every code step")
+    span = min(values[0] - middle, middle - values[63])
+    return span, float(np.max(np.abs(steps)))
+
+
+# log reading
+
+def log_value(path, name):
+    """The last value printed as 'name = number' in an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"))
+    if not found:
+        raise MeasureError(f"{path}: no line '{name} = ...'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{path}: '{name} = {found[-1]}' is not a number") from None
+
+
+# bench post-processing
+
+def post_gain(folder, start, stop, f_if, f_rf):
+    log = Path(folder, "run.log")
+    if log_value(log, "search_done") < 0.5:
+        raise MeasureError("the search had not finished in run 1, so no gain is given")
+    t, (if_diff, rf_diff) = read_columns(Path(folder, "gain.txt"), 2)
+    if_amplitude = tone_amplitude(t, if_diff, f_if, start, stop)
+    rf_amplitude = tone_amplitude(t, rf_diff, f_rf, start, stop)
+    if rf_amplitude <= 0:
+        raise MeasureError("no RF tone at the pins")
+    return {"cg_db": 20 * math.log10(if_amplitude / rf_amplitude), "if_mv": 1e3 * if_amplitude, "rf_mv": 1e3 * rf_amplitude}
+
+
+def slot_samples(t, v, slot, count, before):
+    """The value at the end of each of count slots of length slot, taken before the slot's end."""
+    if not 0 < before < slot:
+        raise MeasureError("the sampling point lies outside its slot")
+    times = slot * np.arange(1, count + 1) - before
+    if times[-1] > t[-1] or times[0] < t[0]:
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before the last slot at {times[-1]:g} s")
+    return np.interp(times, t, v)
+
+
+def post_noise(folder, start, stop, f_if, f_rf):
+    log = Path(folder, "run.log")
+    output = log_value(log, "noise_out")
+    if not output > 0:
+        raise MeasureError("the output noise is not positive")
+    t, (if_diff, rf_diff) = read_columns(Path(folder, "gain.txt"), 2)
+    gain = tone_amplitude(t, if_diff, f_if, start, stop) / tone_amplitude(t, rf_diff, f_rf, start, stop)
+    return {"vn_nv": 1e9 * output / gain, "noise_gain_db": 20 * math.log10(gain), "out_nv": 1e9 * output}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="what", required=True)
+    gain = sub.add_parser("gain")
+    gain.add_argument("folder")
+    gain.add_argument("--start", type=float, required=True)
+    gain.add_argument("--stop", type=float, required=True)
+    gain.add_argument("--if-hz", type=float, default=10e6)
+    gain.add_argument("--rf-hz", type=float, default=2.41e9)
+    trim = sub.add_parser("trim")
+    trim.add_argument("folder")
+    trim.add_argument("--slot", type=float, default=50e-9)
+    noise = sub.add_parser("noise")
+    noise.add_argument("folder")
+    noise.add_argument("--start", type=float, required=True)
+    noise.add_argument("--stop", type=float, required=True)
+    noise.add_argument("--if-hz", type=float, default=10e6)
+    noise.add_argument("--rf-hz", type=float, default=2.41e9)
+    replica = sub.add_parser("replica")
+    replica.add_argument("folder")
+    startup = sub.add_parser("startup")
+    startup.add_argument("folder")
+    startup.add_argument("--start", type=float, required=True)
+    startup.add_argument("--tolerance", type=float, default=0.01)
+    ifbw = sub.add_parser("ifbw")
+    ifbw.add_argument("folder")
+    ifbw.add_argument("--reference", type=float, default=1e5)
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    try:
+        if arguments.what == "gain":
+            figures = post_gain(folder, arguments.start, arguments.stop, arguments.if_hz, arguments.rf_hz)
+        elif arguments.what == "noise":
+            figures = post_noise(folder, arguments.start, arguments.stop, arguments.if_hz, arguments.rf_hz)
+        elif arguments.what == "trim":
+            t, (differential,) = read_columns(folder / "trim.txt", 1)
+            values = slot_samples(t, differential, arguments.slot, 64, 2e-9)
+            span, lsb = trim_figures(np.arange(64), values)
+            figures = {"range_mv": 1e3 * span, "lsb_mv": 1e3 * lsb}
+        elif arguments.what == "replica":
+            frequency, (source_side, load_side) = read_complex(folder / "loop.txt", 2)
+            margin, unity = phase_margin(frequency, -source_side / load_side)
+            figures = {"pm_deg": margin, "unity_mhz": unity / 1e6}
+        elif arguments.what == "startup":
+            t, (common_mode,) = read_columns(folder / "startup.txt", 1)
+            settle, final = settle_time(t, common_mode, arguments.start, arguments.tolerance, 20e-9)
+            figures = {"settle_ns": settle * 1e9, "cm_v": final}
+        else:
+            frequency, (response,) = read_complex(folder / "ifbw.txt", 1)
+            figures = {"bw_mhz": corner_frequency(frequency, response, arguments.reference) / 1e6}
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,10 +11,12 @@ all: logic
 
 logic: $(LOGIC)
 
+# vlnggen exits 0 when Verilator fails, so the library is removed first and must reappear
 $(LOGIC): logic/arclo_cal_cosim.v logic/arclo_cal.sv
+	rm -rf build/logic/arclo_cal_cosim.so build/logic/arclo_cal_cosim_obj_dir
 	mkdir -p build/logic
-	cd build/logic && ngspice vlnggen $(CURDIR)/logic/arclo_cal_cosim.v $(CURDIR)/logic/arclo_cal.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	test -f $@
+	cd build/logic && ngspice vlnggen ../../logic/arclo_cal_cosim.v ../../logic/arclo_cal.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
 
 gmid:
 	$(PYTHON) tools/gmid.py build/gmid

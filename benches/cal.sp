@@ -4,7 +4,7 @@ ARCLO calibration from power-up
 * at codes 32 (in reset) and 31 (a second run with LOAD), after trim once the
 * search is done.
 .include ../top/arclo.spice
-.param ramp=1 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G t_release=1100n load=0
+.param ramp=1 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1100n load=0
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 
@@ -21,10 +21,10 @@ let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1
 meas tran v32 avg ifd from=1080n to=1100n
 meas tran vafter avg ifd from=1400n to=1420n
-if tdone > 0
+if tdone gt 0
   let cal = (tdone - 1100e-9) * 1e9
   echo "cal_ns = $&cal"
-  if tdone < 1400e-9
+  if tdone lt 1400e-9
     let after = abs(vafter) * 1e3
     echo "offset_mv = $&after"
   end
@@ -34,6 +34,7 @@ end
 alterparam ramp=0
 alterparam t_release=1
 alterparam load=1
+alterparam code_flip=1
 alterparam ci4=1
 alterparam ci3=1
 alterparam ci2=1
@@ -44,7 +45,7 @@ save v(ifp) v(ifn)
 tran 10p 100n 0 20p
 let ifd = v(ifp) - v(ifn)
 meas tran v31 avg ifd from=80n to=100n
-let pre = (v31 + v32) / 2 * 1e3
+let pre = (v31 + tran1.v32) / 2 * 1e3
 echo "offset_pre_mv = $&pre"
 .endc
 .end

@@ -3,7 +3,11 @@
 * instance whose nodes are named as the block's pins. The including deck sets
 * ramp (1: the supply rises from 0 over t_ramp), lo_held (1: LOP 1.4 V,
 * LON 0.6 V), rf_amp (V peak a side), rf_hz, the reset release t_release, load
-* and the code bits ci5 .. ci0 (0 or 1).
+* and the code bits ci5 .. ci0 (0 or 1). With code_flip = 1 the code bits start
+* inverted and take their values at 10 ns, so that every output bit of the
+* co-simulated search changes after an ngspice reset: d_cosim keeps its last
+* outputs across reset and sends only changes, while its output nodes restart
+* at 0.
 
 * supply and reference
 VDD vdd 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
@@ -25,17 +29,17 @@ RRFN rfn_s rfn 50
 VCLK clk_s 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 RCLK clk_s clk 50
 
-* controls: reset released at t_release, LOAD and CODE_IN static
+* controls: reset released at t_release, LOAD static, CODE_IN static after 10 ns
 VRST rst_s 0 PWL(0 0 {t_release} 0 {t_release+100p} {vdd})
 RRST rst_s rst_n 50
 VLOAD load_s 0 {load*vdd}
 RLOAD load_s load 50
-VCI5 ci5_s 0 {ci5*vdd}
-VCI4 ci4_s 0 {ci4*vdd}
-VCI3 ci3_s 0 {ci3*vdd}
-VCI2 ci2_s 0 {ci2*vdd}
-VCI1 ci1_s 0 {ci1*vdd}
-VCI0 ci0_s 0 {ci0*vdd}
+VCI5 ci5_s 0 PWL(0 {(ci5+code_flip-2*ci5*code_flip)*vdd} 10n {(ci5+code_flip-2*ci5*code_flip)*vdd} 10.1n {ci5*vdd})
+VCI4 ci4_s 0 PWL(0 {(ci4+code_flip-2*ci4*code_flip)*vdd} 10n {(ci4+code_flip-2*ci4*code_flip)*vdd} 10.1n {ci4*vdd})
+VCI3 ci3_s 0 PWL(0 {(ci3+code_flip-2*ci3*code_flip)*vdd} 10n {(ci3+code_flip-2*ci3*code_flip)*vdd} 10.1n {ci3*vdd})
+VCI2 ci2_s 0 PWL(0 {(ci2+code_flip-2*ci2*code_flip)*vdd} 10n {(ci2+code_flip-2*ci2*code_flip)*vdd} 10.1n {ci2*vdd})
+VCI1 ci1_s 0 PWL(0 {(ci1+code_flip-2*ci1*code_flip)*vdd} 10n {(ci1+code_flip-2*ci1*code_flip)*vdd} 10.1n {ci1*vdd})
+VCI0 ci0_s 0 PWL(0 {(ci0+code_flip-2*ci0*code_flip)*vdd} 10n {(ci0+code_flip-2*ci0*code_flip)*vdd} 10.1n {ci0*vdd})
 RCI5 ci5_s ci5 50
 RCI4 ci4_s ci4 50
 RCI3 ci3_s ci3 50

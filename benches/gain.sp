@@ -3,7 +3,7 @@ ARCLO conversion gain after calibration
 * the search in reset, loads run 1's code and mixes a 2.41 GHz tone; the post
 * takes the 10 MHz IF amplitude over two IF periods against the RF pin tone.
 .include ../top/arclo.spice
-.param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G t_release=60n load=0
+.param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=60n load=0
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 
@@ -17,19 +17,27 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(done) v(code5) v(code4) v(code3) v(code2) v(c
 tran 10p 400n 0 20p
 let half = v(vdd)[0] / 2
 let last = length(v(done)) - 1
-let done1 = v(done)[last] > half
-let b5 = v(code5)[last] > half
-let b4 = v(code4)[last] > half
-let b3 = v(code3)[last] > half
-let b2 = v(code2)[last] > half
-let b1 = v(code1)[last] > half
-let b0 = v(code0)[last] > half
+let level = v(done)[last]
+let done1 = level gt half
+let level = v(code5)[last]
+let b5 = level gt half
+let level = v(code4)[last]
+let b4 = level gt half
+let level = v(code3)[last]
+let b3 = level gt half
+let level = v(code2)[last]
+let b2 = level gt half
+let level = v(code1)[last]
+let b1 = level gt half
+let level = v(code0)[last]
+let b0 = level gt half
 let code = 32*b5 + 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
 echo "search_done = $&done1"
 echo "search_code = $&code"
 
 * run 2: the code loaded, a 2.41 GHz tone of 5 mV a side
 alterparam load=1
+alterparam code_flip=1
 alterparam t_release=1
 alterparam rf_amp=5m
 alterparam ci5=$&b5
@@ -39,8 +47,24 @@ alterparam ci2=$&b2
 alterparam ci1=$&b1
 alterparam ci0=$&b0
 reset
-save v(ifp) v(ifn) v(rfp) v(rfn)
+save v(ifp) v(ifn) v(rfp) v(rfn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10p 300n 0 10p
+let last = length(v(code0)) - 1
+let half = tran1.half
+let level = v(code5)[last]
+let c5 = level gt half
+let level = v(code4)[last]
+let c4 = level gt half
+let level = v(code3)[last]
+let c3 = level gt half
+let level = v(code2)[last]
+let c2 = level gt half
+let level = v(code1)[last]
+let c1 = level gt half
+let level = v(code0)[last]
+let c0 = level gt half
+let loaded = 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
+echo "loaded_code = $&loaded"
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 wrdata gain.txt ifd rfd

@@ -2,7 +2,7 @@ ARCLO supply current
 * LO and calibration clock running, the search idle (reset held, code 32
 * loaded) as after calibration. Mean over two clock periods, 96 LO periods.
 .include ../top/arclo.spice
-.param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G t_release=1 load=1
+.param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 

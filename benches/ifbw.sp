@@ -3,9 +3,14 @@ ARCLO IF bandwidth
 * 50 ohm from sources that sit at the gate bias VG. The post finds the -3 dB
 * point of the IF difference against its value at 100 kHz.
 .include ../top/arclo_cshort.spice
-.param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G t_release=1 load=1
+.param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
+
+* code 32 and the comparator idle, as the search leaves them in reset
+VC5 c5 0 {vdd}
+VC0 c0 0 0
+VEN en 0 0
 
 * RF drive at VG instead of the environment's 0.9 V
 EGP gp 0 vg 0 1
@@ -15,8 +20,7 @@ VACN gn rfn_g DC 0 AC -0.5
 RGP rfp_g rfpin 50
 RGN rfn_g rfnin 50
 
-XDUT vdd 0 rfpin rfnin lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
-+ code5 code4 code3 code2 code1 code0 done vg arclo_cshort
+XDUT vdd 0 rfpin rfnin lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 vg arclo_cshort
 
 .control
 ac dec 40 10k 2G

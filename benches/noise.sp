@@ -3,9 +3,10 @@ ARCLO input-referred noise (estimate)
 * copy with the quad held and the coupling capacitors shorted gives the IF
 * output noise; the post divides it by the conversion gain that a transient
 * of the normal block, coupling capacitors in place, gives at the same corner.
+.include ../top/arclo.spice
 .include ../top/arclo_cshort.spice
 .option sparse
-.param ramp=0 t_ramp=100n lo_held=0 rf_amp=5m rf_hz=2.41G t_release=1 load=1
+.param ramp=0 t_ramp=100n lo_held=0 rf_amp=5m rf_hz=2.41G code_flip=1 t_release=1 load=1
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 
@@ -13,7 +14,7 @@ ARCLO input-referred noise (estimate)
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
 + code5 code4 code3 code2 code1 code0 done arclo
 
-* noise copy: quad held, gates driven through 50 ohm at VG, its own load
+* noise copy: quad held, code 32, comparator idle, gates driven through 50 ohm at VG
 IREFN vdd nref 50u
 VNLP nlop_s 0 1.4
 VNLN nlon_s 0 0.6
@@ -25,15 +26,17 @@ VNAC ngp nrfp_g DC 0 AC 0.5
 VNACN ngn nrfn_g DC 0 AC -0.5
 RNGP nrfp_g nrfp 50
 RNGN nrfn_g nrfn 50
-XNZ vdd 0 nrfp nrfn nlop nlon nifp nifn nref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
-+ ncode5 ncode4 ncode3 ncode2 ncode1 ncode0 ndone nvg arclo_cshort
+VNC5 nc5 0 {vdd}
+VNC0 nc0 0 0
+VNEN nen 0 0
+XNZ vdd 0 nrfp nrfn nlop nlon nifp nifn nref nen nen nc5 nc0 nc0 nc0 nc0 nc0 nvg arclo_cshort
 CNFP nifp 0 1p
 CNFN nifn 0 1p
 RNIF nifp nifn 20k
 
 .control
 noise v(nifp,nifn) VNAC lin 1 5meg 5meg
-let vout = onoise_spectrum[0]
+let vout = onoise_spectrum
 echo "noise_out = $&vout"
 print all
 destroy all

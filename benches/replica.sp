@@ -38,7 +38,7 @@ op
 let vlg_v = v(vlg)
 let margin = vlg_v - 0.15
 let top = v(vdd) - 0.15 - vlg_v
-if top < margin
+if top lt margin
   let margin = top
 end
 echo "vlg_v = $&vlg_v"

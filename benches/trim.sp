@@ -2,7 +2,7 @@ ARCLO trim DAC sweep
 * Quad held, LOAD high; CODE_IN counts 0 to 63, one code each 50 ns, from
 * clock-like bit sources. The post reads the IF difference at each slot's end.
 .include ../top/arclo.spice
-.param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G t_release=1 load=1
+.param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0 slot=50n
 .include environment.inc
 

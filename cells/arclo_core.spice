@@ -1,9 +1,9 @@
 * ARCLO mixer core
 .subckt arclo_core VDD VSS RFGP RFGN LOP LON IFP IFN VBN VLG
 
-* tails: 3 copies of the bias diode's 4 fingers each, L 1 um, 150 uA a side, gm/ID 12 at tt
-XTA src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=1 nf=12 ad=8.1 as=8.1 pd=67 ps=67
-XTB src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=1 nf=12 ad=8.1 as=8.1 pd=67 ps=67
+* tails: 24 of the bias diode's 3/1 um fingers each, 150 uA a side, gm/ID 13 at tt
+XTA src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=24 ad=10.4 as=11.3 pd=79 ps=85
+XTB src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=24 ad=10.4 as=11.3 pd=79 ps=85
 
 * transconductor: LVT for 1/f at 5 MHz, gm/ID 15 at 150 uA, W*L 11.2 um^2, fT 6.5 GHz
 XPP dp RFGP src VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.35 nf=8 ad=5.2 as=5.8 pd=42 ps=48

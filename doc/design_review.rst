@@ -31,8 +31,9 @@ the runs named beside them.
      - The replica is a 1:4 copy of the whole branch (tail, pair, quad device,
        load, DAC share); the tails run at gm/ID 12 with L 1 um; the gate-bias
        string sets the tails' V_DS through a pair-density device over a
-       res_high_po segment. The string current comes from IREF and does not yet
-       track 1/R (listed in signoff/pending).
+       res_high_po segment. The string current is a threshold difference over
+       res_high_po (arclo_bias), so the segment's drop holds over resistor
+       corners.
      - row if_common_mode; startup bench prints tail_vds_v
    * - DR-3
      - moderate
@@ -64,8 +65,11 @@ the runs named beside them.
      - serious
      - With I_u fixed by IREF, range and LSB leave a +-3% window for I_u over
        corners.
-     - I_u is meant to follow 1/R of res_high_po; see the arclo_bias notes for
-       what the first cut builds.
+     - I_u is the threshold difference of nfet_01v8 and nfet_01v8_lvt at equal
+       density (129 to 130 mV over the three corners) over res_high_po, mirrored
+       by 80 unit copies. Where the resistor corner runs against the transistor
+       corner the tracking is about 70% (the block bench at the four crossings);
+       an amplifier loop would cure it and is not built.
      - rows trim_range, trim_lsb at every corner
    * - DR-8
      - moderate

@@ -47,13 +47,13 @@ def test_tone_amplitude_window_outside_record():
 
 # gain post
 
-def write_gain_case(folder, if_amplitude, rf_amplitude, done):
+def write_gain_case(folder, if_amplitude, rf_amplitude, done, loaded=37):
     t = uneven_time(300e-9, 100000)
     if_wave = if_amplitude * np.sin(2 * math.pi * 10e6 * t)
     rf_wave = rf_amplitude * np.sin(2 * math.pi * 2.41e9 * t)
     rows = np.column_stack([t, if_wave, t, rf_wave])
     np.savetxt(folder / "gain.txt", rows)
-    (folder / "run.log").write_text(f"search_done = {done}\n")
+    (folder / "run.log").write_text(f"search_done = {done}\nsearch_code = 37\nloaded_code = {loaded}\n")
 
 
 def test_gain_known_answer(tmp_path):
@@ -74,15 +74,21 @@ def test_gain_refused_before_done(tmp_path):
         measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
 
 
+def test_gain_refused_with_another_code(tmp_path):
+    write_gain_case(tmp_path, 0.040, 0.010, 1, loaded=0)
+    with pytest.raises(MeasureError):
+        measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+
+
 def test_gain_garbled_file(tmp_path):
     (tmp_path / "gain.txt").write_text("0 1 0 2\n1e-9 nonsense 1e-9 3\n")
-    (tmp_path / "run.log").write_text("search_done = 1\n")
+    (tmp_path / "run.log").write_text("search_done = 1\nsearch_code = 3\nloaded_code = 3\n")
     with pytest.raises(MeasureError):
         measure.post_gain(tmp_path, 0, 1e-9, 10e6, 2.41e9)
 
 
 def test_gain_missing_file(tmp_path):
-    (tmp_path / "run.log").write_text("search_done = 1\n")
+    (tmp_path / "run.log").write_text("search_done = 1\nsearch_code = 3\nloaded_code = 3\n")
     with pytest.raises(MeasureError):
         measure.post_gain(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
 

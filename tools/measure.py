@@ -182,6 +182,9 @@ def post_gain(folder, start, stop, f_if, f_rf):
     log = Path(folder, "run.log")
     if log_value(log, "search_done") < 0.5:
         raise MeasureError("the search had not finished in run 1, so no gain is given")
+    found, loaded = log_value(log, "search_code"), log_value(log, "loaded_code")
+    if found != loaded:
+        raise MeasureError(f"run 2 mixed with code {loaded:g}, not the code {found:g} that the search found")
     t, (if_diff, rf_diff) = read_columns(Path(folder, "gain.txt"), 2)
     if_amplitude = tone_amplitude(t, if_diff, f_if, start, stop)
     rf_amplitude = tone_amplitude(t, rf_diff, f_rf, start, stop)

@@ -5,9 +5,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all logic gmid run test pytest signoff pending clean
+.PHONY: all setup logic gmid run test pytest signoff pending clean
 
-all: logic
+all: logic build/gmid/nfet_01v8_tt.csv
+
+# packages the benches and tests use, installed only where missing
+setup:
+	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@for tool in signoff ngspice verilator iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 logic: $(LOGIC)
 
@@ -18,17 +24,19 @@ $(LOGIC): logic/arclo_cal_cosim.v logic/arclo_cal.sv
 	cd build/logic && ngspice vlnggen ../../logic/arclo_cal_cosim.v ../../logic/arclo_cal.sv > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f $@ || (cat build/logic/vlnggen.log; exit 1)
 
-gmid:
+gmid: build/gmid/nfet_01v8_tt.csv
+
+build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid
 
 # the whole mixer at typical: search, load, mix
-run: all
+run: setup all
 	signoff sim signoff/arclo.toml gain --corner tt
 
-pytest: all
+pytest: setup all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

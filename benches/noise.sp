@@ -35,10 +35,22 @@ CNFN nifn 0 1p
 RNIF nifp nifn 20k
 
 .control
-noise v(nifp,nifn) VNAC lin 1 5meg 5meg
-let vout = onoise_spectrum
+noise v(nifp,nifn) VNAC lin 2 5meg 5.001meg 1
+
+* output noise and its main parts at 5 MHz, V/rtHz
+setplot noise1
+let vout = onoise_spectrum[0]
 echo "noise_out = $&vout"
-print all
+let part = sqrt(onoise.m.xnz.xcore.xpp.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn.msky130_fd_pr__nfet_01v8_lvt[0]^2)
+echo "part_pair = $&part"
+let part = sqrt(onoise.m.xnz.xcore.xlp.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln.msky130_fd_pr__pfet_01v8_lvt[0]^2)
+echo "part_load_pmos = $&part"
+let part = sqrt(onoise_r.xnz.xcore.xrp.rbody[0]^2 + onoise_r.xnz.xcore.xrp.rhead[0]^2 + onoise_r.xnz.xcore.xrn.rbody[0]^2 + onoise_r.xnz.xcore.xrn.rhead[0]^2)
+echo "part_load_poly = $&part"
+let part = sqrt(onoise.m.xnz.xcore.xta.msky130_fd_pr__nfet_01v8[0]^2 + onoise.m.xnz.xcore.xtb.msky130_fd_pr__nfet_01v8[0]^2)
+echo "part_tail = $&part"
+let part = onoise_rnif[0]
+echo "part_if_load = $&part"
 destroy all
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 10p 300n 0 10p

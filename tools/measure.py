@@ -203,6 +203,9 @@ def slot_samples(t, v, slot, count, before):
     return np.interp(times, t, v)
 
 
+NOISE_PARTS = ("pair", "load_pmos", "load_poly", "tail", "if_load")
+
+
 def post_noise(folder, start, stop, f_if, f_rf):
     log = Path(folder, "run.log")
     output = log_value(log, "noise_out")
@@ -210,7 +213,10 @@ def post_noise(folder, start, stop, f_if, f_rf):
         raise MeasureError("the output noise is not positive")
     t, (if_diff, rf_diff) = read_columns(Path(folder, "gain.txt"), 2)
     gain = tone_amplitude(t, if_diff, f_if, start, stop) / tone_amplitude(t, rf_diff, f_rf, start, stop)
-    return {"vn_nv": 1e9 * output / gain, "noise_gain_db": 20 * math.log10(gain), "out_nv": 1e9 * output}
+    figures = {"vn_nv": 1e9 * output / gain, "noise_gain_db": 20 * math.log10(gain), "out_nv": 1e9 * output}
+    for part in NOISE_PARTS:
+        figures[f"vn_{part}_nv"] = 1e9 * log_value(log, f"part_{part}") / gain
+    return figures
 
 
 def main(argv=None):

@@ -43,6 +43,10 @@ if top lt margin
 end
 echo "vlg_v = $&vlg_v"
 echo "vlg_margin_v = $&margin"
+
+* tail headroom (schematic device names)
+let tail_margin = v(xcore.src) - @m.xcore.xta.msky130_fd_pr__nfet_01v8[vdsat]
+echo "tail_margin_v = $&tail_margin"
 ac dec 40 1k 20G
 wrdata loop.txt v(ampo) v(vlg)
 .endc

@@ -104,6 +104,21 @@ the runs named beside them.
      - startup and replica with the quad held; comparator offset by a 12-step
        bisection.
      - CI wall time, recorded with each results table
+   * - D-1
+     - moderate
+     - StrongARM drain nodes rise about 0.5 V above VDD at the start of each
+       evaluation (the kit gives 40% of the large pair's channel charge to the
+       drain), so a 1.8 V device briefly sees about 2.2 V.
+     - None yet: 30 fF a side halves it at some cost in speed. It lasts only
+       while the search runs (about 250 ns after each reset).
+     - open; comparator bench
+   * - D-2
+     - moderate
+     - Each comparator evaluation pulls the IF common mode down by about 60 mV
+       and kicks the difference by up to 16 mV.
+     - The decision 1.5 periods after each DAC change sees a residue of about
+       0.08 mV; the comparator is idle outside the search.
+     - row offset_trim (cal bench)
    * - R2-1
      - serious
      - Released 100 ns after power-up, the search decides while the bias and
@@ -127,3 +142,44 @@ the runs named beside them.
      - The noise bench runs .noise on the shorted copy only and divides by the
        transient gain of the normal block in the same deck.
      - row input_noise
+
+Figures behind the serious findings
+-----------------------------------
+
+Each figure below was printed by ``signoff sim signoff/arclo.toml BENCH
+--corner tt,ss_cold,ff_hot --samples 0`` on the schematic of commit 4ff8005,
+nominal devices, in the order tt / ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - bench: figure
+     - tt / ss_cold / ff_hot
+   * - DR-1
+     - replica: vlg_v, vlg_margin_v (V)
+     - 0.990, 0.660 / 0.528, 0.378 / 1.691, 0.139
+   * - DR-2
+     - startup: cm_v (V); replica: tail_margin_v (V_DS - V_dsat of a tail)
+     - 1.022, 0.123 / 1.020, 0.138 / 1.047, 0.108
+   * - DR-4
+     - gain: pair_vds_min_v (V)
+     - 0.219 / 0.152 / 0.295
+   * - DR-6, DR-7
+     - trim: range_mv at 1.62 V, largest lsb_mv over 1.62 to 1.98 V
+     - 38.7, 1.36 / 38.5, 1.32 / 39.1, 1.40
+   * - DR-8
+     - replica: pm_deg
+     - 76.9 / 83.8 / 84.3
+   * - DR-9, DR-3
+     - noise: vn_nv, with vn_pair_nv, vn_load_pmos_nv, vn_load_poly_nv, vn_if_load_nv, vn_tail_nv at tt
+     - 11.6 (pair 10.7, load PMOS 2.5, load poly 2.0, IF load 1.8, tail 0.003) / 9.2 / 14.6
+   * - R2-1
+     - cal: cal_ns, offset_mv
+     - 265.3, 0.58 / 265.3, 0.55 / 265.3, 0.60
+
+One noise contribution was checked against its hand value at tt: the 20 kohm
+across the IF pair gives 0.91 pA/rtHz into 2 x 8 kohm in parallel with
+20 kohm, 8.1 nV/rtHz at the output by hand, against 7.6 nV/rtHz from .noise.
+The pair dominates the input-referred noise, so ff_hot, where the gain is
+lowest (11.0 dB), is the worst corner at 14.6 nV/rtHz against 15.

@@ -26,7 +26,31 @@ comparator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone
+of commit 4ff8005 (814 s wall time on 8 cores). Every transistor figure is
+from the schematic (no layout is extracted yet), at tt, ss_cold and ff_hot;
+worst is the worst corner or sample. Mismatch rows use fixed seeds.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 12.60 dB | tt | met, schematic |
+| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 10.96 dB | ff_hot (13.81 at ss_cold) | met, schematic |
+| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 31.9 MHz | tt | met, schematic |
+| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 14.64 nV/rtHz | ff_hot (9.23 at ss_cold) | met, schematic |
+| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 1.74 mV | ff_hot sample 1 | met, schematic |
+| offset_pretrim: IF offset before trim (reported) | none | -11.1 to 6.4 mV | 6 samples | reported, schematic |
+| cal_time: reset release to DONE | <= 320 ns | 265.3 ns | ss_cold | met, schematic |
+| supply_current at tt | <= 1 mA | 0.432 mA | tt | met, schematic |
+| trim_range: span each side of mid code at 1.62 V | >= 30 mV | 38.5 mV | ss_cold | met, schematic |
+| trim_lsb: largest step, 1.62 to 1.98 V | <= 1.5 mV | 1.40 mV | ff_hot, 1.98 V | met, schematic |
+| comparator_offset: sigma of 20 samples | <= 2 mV | 0.715 mV | tt | met, schematic |
+| replica_phase_margin | >= 60 deg | 76.9 deg | tt | met, schematic |
+| startup_settle: IF common mode within 10 mV | <= 1000 ns | 729 ns | ff_hot | met, schematic |
+| if_common_mode, quad held | 0.95 to 1.15 V | 1.020 V | ss_cold (1.047 at ff_hot) | met, schematic |
+| logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
+| offset_trim_model, model_gain, iip3, logic_bench | | | | not built (model), pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | not built (flow), pending |
+| stretch rows offset_trim_stretch, iip3_stretch | | | | not built (model) |
 
 ## Pins
 

@@ -8,9 +8,12 @@ ARCLO IF bandwidth
 .include environment.inc
 
 * code 32 and the comparator idle, as the search leaves them in reset
-VC5 c5 0 {vdd}
-VC0 c0 0 0
-VEN en 0 0
+VC5 c5_s 0 {vdd}
+VC0 c0_s 0 0
+VEN en_s 0 0
+RC5 c5_s c5 50
+RC0 c0_s c0 50
+REN en_s en 50
 
 * RF drive at VG instead of the environment's 0.9 V
 EGP gp 0 vg 0 1

@@ -26,9 +26,12 @@ VNAC ngp nrfp_g DC 0 AC 0.5
 VNACN ngn nrfn_g DC 0 AC -0.5
 RNGP nrfp_g nrfp 50
 RNGN nrfn_g nrfn 50
-VNC5 nc5 0 {vdd}
-VNC0 nc0 0 0
-VNEN nen 0 0
+VNC5 nc5_s 0 {vdd}
+VNC0 nc0_s 0 0
+VNEN nen_s 0 0
+RNC5 nc5_s nc5 50
+RNC0 nc0_s nc0 50
+RNEN nen_s nen 50
 XNZ vdd 0 nrfp nrfn nlop nlon nifp nifn nref nen nen nc5 nc0 nc0 nc0 nc0 nc0 nvg arclo_cshort
 CNFP nifp 0 1p
 CNFN nifn 0 1p

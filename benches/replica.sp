@@ -13,11 +13,15 @@ VRFN rfn_s 0 0.9
 RRFP rfp_s rfp 50
 RRFN rfn_s rfn 50
 
-* mid code, comparator idle
-VD5 d5 0 {vdd}
-VD0 d0 0 0
-VEN en 0 0
-VCK ck 0 0
+* mid code, comparator idle, as the search leaves them in reset
+VD5 d5_s 0 {vdd}
+VD0 d0_s 0 0
+VEN en_s 0 0
+VCK ck_s 0 0
+RD5 d5_s d5 50
+RD0 d0_s d0 50
+REN en_s en 50
+RCK ck_s ck 50
 
 Xbias vdd 0 iref vbn vbp vg arclo_bias
 Xrfin rfp rfn rfgp rfgn vg 0 arclo_rfin

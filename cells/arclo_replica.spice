@@ -54,7 +54,7 @@ XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18
 XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7
 
-* Miller compensation: 2 pF, unity gain near 10 MHz, under half the replica node's pole
+* Miller compensation: 2 pF and a nulling resistor; loop unity gain 2 to 12 MHz over the corners
 XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=5
 

@@ -27,7 +27,7 @@ comparator.
 ## Results
 
 Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone
-of commit 4ff8005 (814 s wall time on 8 cores). Every transistor figure is
+of commit 4693a82 (799 s wall time on 8 cores; commit 4ff8005 gave the same figures). Every transistor figure is
 from the schematic (no layout is extracted yet), at tt, ss_cold and ff_hot;
 worst is the worst corner or sample. Mismatch rows use fixed seeds.
 

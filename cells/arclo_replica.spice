@@ -41,6 +41,7 @@ XU21 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=
 
 * level shift: the loop holds the IF common mode 50 mV above the LO common mode
 XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5
+* sink: a third of a 3/1 um diode finger, 2.1 uA, 52 mV across the 25 kohm
 XSI rsh VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first stage: NMOS pair at 6.25 uA a side, inputs near 1.0 V; tail 2 diode fingers

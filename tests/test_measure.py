@@ -266,3 +266,15 @@ def test_noise_missing_line(tmp_path):
     (tmp_path / "run.log").write_text("nothing\n")
     with pytest.raises(MeasureError):
         measure.post_noise(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
+
+
+def test_read_complex_known_and_garbled(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text("1e3 2 -1 1e3 0.5 0\n1e4 1 0 1e4 0.5 0\n")
+    frequency, (first, second) = measure.read_complex(path, 2)
+    assert frequency[1] == 1e4 and first[0] == 2 - 1j and second[1] == 0.5
+    path.write_text("1e3 2 -1 1e3 0.5\n1e4 1 0 1e4 0.5 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_complex(path, 2)
+    with pytest.raises(MeasureError):
+        measure.read_complex(tmp_path / "absent.txt", 2)

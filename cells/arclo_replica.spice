@@ -6,43 +6,69 @@ XRCP LOP locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
 XRCN LON locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
 XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* replica branch: a quarter of one core branch, every device at the core's density; tail 6 diode fingers
-XBT rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=2.6 as=3.5 pd=20 ps=26
-XBP rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18
-XBQ rnode locm rd VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=2.3 as=2.3 pd=19 ps=19
-XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBR1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
-XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=33.5
+* replica branch: a quarter of one core branch, from the core's own units
+XBT rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 7 of the tail's 28 fingers
+XBP rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 of the pair's 12 fingers
+XBQP rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ1's 8 fingers, on the LO itself
+XBQN rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ2's 8 fingers, on the LO itself
+XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of the core's eight load units
+XBR1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ four core load resistors in series
+XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=46
+XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=46
+XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46
 
-* DAC common-mode share: DAC units, 7.9 for a quarter of 31.5 and 13.4 for the level shift's 2.1 uA
-XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU9 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU10 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU11 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU12 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU13 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU14 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU15 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU16 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU17 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU18 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU19 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU20 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XU21 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* DAC common-mode share
+* 8 DAC units, a quarter of the 31.5 units that the DAC puts on each IF side
+XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* level shift: the loop holds the IF common mode 50 mV above the LO common mode
-XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5
-* sink: a third of a 3/1 um diode finger, 2.1 uA, 52 mV across the 25 kohm
-XSI rsh VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* level shift
+* The loop holds the replica node 50 mV above the LO common mode. The shift's current is 17 DAC
+* units mirrored into the sink, and 17 more units return it to the replica node, so the replica
+* sees no net current whatever the unit current is.
+XR1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR9 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR10 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR11 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR12 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR13 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR14 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR15 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR16 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR17 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS1 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS2 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS3 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS4 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS5 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS6 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS7 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS8 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS9 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS10 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS11 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS12 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS13 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS14 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS15 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS16 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XS17 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA diode; L 2 against CLM
+XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSD
+XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: 51 mV at 17 units
 
 * first stage: NMOS pair at 6.25 uA a side, inputs near 1.0 V; tail 2 diode fingers
 XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
@@ -56,8 +82,8 @@ XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.
 XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7
 
 * Miller compensation: 2 pF and a nulling resistor; loop unity gain 2 to 12 MHz over the corners
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=5
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7
 
 * estimated wire loads
 CWR rnode VSS 10f

@@ -10,7 +10,7 @@ XRBP VG RFGP VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRBN VG RFGN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * gate bias string: pair device at the pair's density (10 uA on 2 um), 0.22 V below it for the tails' V_DS
-XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=2.13 l=0.35 nf=1 ad=0.62 as=0.62 pd=4.84 ps=4.84
+XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=2.96 l=0.25 nf=1 ad=0.86 as=0.86 pd=6.5 ps=6.5
 XVGR vgs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7
 CVG VG VSS 20f
 .ends arclo_rfin

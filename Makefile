@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid run test pytest signoff pending clean
+.PHONY: all setup logic gmid run test pytest signoff pending clean crossings operating
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -44,6 +44,18 @@ pending:
 	@cat signoff/pending
 
 test: pytest signoff pending
+
+# each block's shortest bench at the crossing corners, outside CI; records doc/crossings.csv
+crossings: setup all
+	$(PYTHON) tools/crossings.py
+
+# load share, unit current, R_eff and headroom at every corner and crossing, outside CI
+OPERATING_CORNERS := tt,ss_cold,ff_hot,ff_cold,ss_hot_low_supply,ff_hot_low_supply,ss_cold_res_low,ff_hot_res_high,sf_typical,fs_typical
+operating: setup all
+	signoff sim design/arclo_operating.toml operating --corner $(OPERATING_CORNERS) --schematic --out build/operating -j 4 > build/operating.log
+	@( echo "# Written by 'make operating' from design/arclo_operating.toml and benches/operating.sp (schematic)."; \
+	   grep '^operating ' build/operating.log ) > doc/operating.txt
+	@cat doc/operating.txt
 
 clean:
 	rm -rf build

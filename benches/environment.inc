@@ -1,13 +1,4 @@
 * ARCLO bench environment
-* Supply, reference, LO, RF, clock, controls and the IF load around one
-* instance whose nodes are named as the block's pins. The including deck sets
-* ramp (1: the supply rises from 0 over t_ramp), lo_held (1: LOP 1.4 V,
-* LON 0.6 V), rf_amp (V peak a side), rf_hz, the reset release t_release, load
-* and the code bits ci5 .. ci0 (0 or 1). With code_flip = 1 the code bits start
-* inverted and take their values at 10 ns, so that every output bit of the
-* co-simulated search changes after an ngspice reset: d_cosim keeps its last
-* outputs across reset and sends only changes, while its output nodes restart
-* at 0.
 
 * supply and reference
 VDD vdd 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
@@ -30,6 +21,9 @@ VCLK clk_s 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 RCLK clk_s clk 50
 
 * controls: reset released at t_release, LOAD static, CODE_IN static after 10 ns
+* With code_flip = 1 the code bits start inverted and settle at 10 ns. d_cosim keeps its last
+* outputs across an ngspice reset and sends only changes, while its output nodes restart at 0, so
+* every bit must change once after a reset.
 VRST rst_s 0 PWL(0 0 {t_release} 0 {t_release+100p} {vdd})
 RRST rst_s rst_n 50
 VLOAD load_s 0 {load*vdd}

@@ -1,7 +1,4 @@
 ARCLO conversion gain after calibration
-* Run 1 searches with the RF input at its bias and the LO running. Run 2 holds
-* the search in reset, loads run 1's code and mixes a 2.41 GHz tone; the post
-* takes the 10 MHz IF amplitude over two IF periods against the RF pin tone.
 .include ../top/arclo.spice
 .param ramp=0 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=60n load=0
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
@@ -36,6 +33,7 @@ echo "search_done = $&done1"
 echo "search_code = $&code"
 
 * run 2: the code loaded, a 2.41 GHz tone of 5 mV a side
+* The post takes the 10 MHz IF amplitude over two IF periods against the RF pin tone.
 alterparam load=1
 alterparam code_flip=1
 alterparam t_release=1

@@ -46,7 +46,7 @@ let vout = onoise_spectrum[0]
 echo "noise_out = $&vout"
 let part = sqrt(onoise.m.xnz.xcore.xpp.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn.msky130_fd_pr__nfet_01v8_lvt[0]^2)
 echo "part_pair = $&part"
-let part = sqrt(onoise.m.xnz.xcore.xlp.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln.msky130_fd_pr__pfet_01v8_lvt[0]^2)
+let part = sqrt(onoise.m.xnz.xcore.xlp1.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp2.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp3.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp4.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln1.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln2.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln3.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln4.msky130_fd_pr__pfet_01v8_lvt[0]^2)
 echo "part_load_pmos = $&part"
 let part = sqrt(onoise_r.xnz.xcore.xrp.rbody[0]^2 + onoise_r.xnz.xcore.xrp.rhead[0]^2 + onoise_r.xnz.xcore.xrn.rbody[0]^2 + onoise_r.xnz.xcore.xrn.rhead[0]^2)
 echo "part_load_poly = $&part"

@@ -1,7 +1,4 @@
 ARCLO replica loop gain
-* Quad held. A series source between the amplifier's output and VLG breaks the
-* loop for AC only; VLG carries the replica's and both core loads' gates. The
-* post takes T = -v(ampo)/v(vlg) and its phase margin.
 VDD vdd 0 {vdd}
 IREF vdd iref 50u
 VLOP lop_s 0 1.4
@@ -27,6 +24,7 @@ Xbias vdd 0 iref vbn vbp vg arclo_bias
 Xrfin rfp rfn rfgp rfgn vg 0 arclo_rfin
 Xcore vdd 0 rfgp rfgn lop lon ifp ifn vbn vlg arclo_core
 Xreplica vdd 0 vbn vg lop lon vbp vlg ampo arclo_replica
+* break the loop for AC only; the post takes T = -v(ampo)/v(vlg)
 VINJ vlg ampo DC 0 AC 1
 Xdac vdd 0 vbp ifp ifn d5 d0 d0 d0 d0 d0 arclo_trimdac
 Xcomp vdd 0 ifp ifn ck en cmp arclo_comp
@@ -39,18 +37,19 @@ RIF ifp ifn 20k
 
 .control
 op
-let vlg_v = v(vlg)
-let margin = vlg_v - 0.15
-let top = v(vdd) - 0.15 - vlg_v
-if top lt margin
-  let margin = top
-end
-echo "vlg_v = $&vlg_v"
-echo "vlg_margin_v = $&margin"
 
-* tail headroom (schematic device names)
-let tail_margin = v(xcore.src) - @m.xcore.xta.msky130_fd_pr__nfet_01v8[vdsat]
-echo "tail_margin_v = $&tail_margin"
+* VLG against the amplifier's output range, 0.15 V from each rail
+let vlg_v = v(vlg)
+let low = vlg_v - 0.15
+let high = v(vdd) - 0.15 - vlg_v
+echo "vlg_v = $&vlg_v"
+echo "vlg_low_margin_v = $&low"
+echo "vlg_high_margin_v = $&high"
+
+* core IF common mode against the replica node
+let cm_error = ((v(ifp) + v(ifn)) / 2 - v(xreplica.rnode)) * 1e3
+echo "cm_error_mv = $&cm_error"
+
 ac dec 40 1k 20G
 wrdata loop.txt v(ampo) v(vlg)
 .endc

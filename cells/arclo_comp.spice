@@ -39,8 +39,14 @@ Xlatpn on op VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 
 Cop op VSS 5f
 Con on VSS 5f
 
+* drain hold-up
+* The kit gives about 40 % of the input pair's channel charge to its drains as the tail falls. Without
+* these capacitors dp and dn rose 0.55 V above VDD at ff 105 C and forward-biased the precharge drains.
+Xholddp dp VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF on the node's own 31 fF: peak 0.22 V over VDD, decision 3.0 ns at ss -40 C
+Xholddn dn VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as Xholddp
+
 * precharge
-* W 1 L 0.15 restores each node to 90 % within 2.1 ns at ss -40 C, inside the 10 ns high phase
+* W 1 L 0.15 restores each node to 90 % within 2.9 ns at ss -40 C, inside the 10 ns high phase
 Xpredp dp clki VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpredn dn clki VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpreop op clki VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

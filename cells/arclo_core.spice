@@ -6,8 +6,8 @@ XTA src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=1 nf=28 ad=12.18 as=13.05 pd=
 XTB src VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=1 nf=28 ad=12.18 as=13.05 pd=92.12 ps=98.7 $ shares src with XTA, so the pair sees one node
 
 * transconductor
-XPP dp RFGP src VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ LVT for 1/f at 5 MHz; gm/ID 15.8 at ff_hot, W*L 12 um^2
-XPN dn RFGN src VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ mirror of XPP
+XPP dp RFGP src VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ LVT for 1/f at 5 MHz; 16 fingers of 4 um: gm/ID 16.5 at ff_hot, W*L 16 um^2
+XPN dn RFGN src VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.25 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ mirror of XPP
 
 * switching quad
 XQ1 IFP LOP dp VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ L 0.15 for fT; 3 um fingers so the replica takes two of them
@@ -29,11 +29,4 @@ XLN4 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd
 XRP VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ 10.9 k: the PMOS keeps 30% of the current at ff_cold
 XRN VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XRP
 
-* estimated wire loads
-CWS src VSS 10f
-CWP dp VSS 25f
-CWN dn VSS 25f
-CWIP IFP VSS 15f
-CWIN IFN VSS 15f
-CWLG VLG VSS 10f
 .ends arclo_core

@@ -8,7 +8,7 @@ XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * replica branch: a quarter of one core branch, from the core's own units
 XBT rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 7 of the tail's 28 fingers
-XBP rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 of the pair's 12 fingers
+XBP rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 of the pair's 16 fingers
 XBQP rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ1's 8 fingers, on the LO itself
 XBQN rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ2's 8 fingers, on the LO itself
 XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of the core's eight load units

@@ -14,6 +14,7 @@ CORNERS = {
     "tt": ("tt", "nom", "nom", 27),
     "ss_cold": ("ss", "high", "high", -40),
     "ff_hot": ("ff", "low", "low", 105),
+    "ff_cold": ("ff", "low", "low", -40),
 }
 DEVICES = {
     "nfet_01v8": ("n", [0.15, 0.25, 0.35, 0.5, 1.0, 2.0]),

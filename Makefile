@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid run test pytest signoff pending clean crossings operating
+.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -13,6 +13,7 @@ all: logic build/gmid/nfet_01v8_tt.csv
 setup:
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir gdstk==1.0.3
 	@for tool in signoff ngspice verilator iverilog vvp; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 logic: $(LOGIC)
@@ -26,6 +27,12 @@ $(LOGIC): logic/arclo_cal_cosim.v logic/arclo_cal.sv
 
 gmid: build/gmid/nfet_01v8_tt.csv
 
+# the drawn core and its picture
+layout: build/layout/arclo_core.gds
+
+build/layout/arclo_core.gds: layout/arclo_core.py layout/arclo_core_picture.py
+	$(PYTHON) layout/arclo_core.py build/layout/arclo_core.gds doc/arclo_core.png
+
 build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid
 
@@ -36,7 +43,7 @@ run: setup all
 pytest: setup all
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup all
+signoff: setup all layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -49,12 +56,14 @@ test: pytest signoff pending
 crossings: setup all
 	$(PYTHON) tools/crossings.py
 
-# load share, unit current, R_eff and headroom at every corner and crossing, outside CI
+# load share, unit current, R_eff and headroom at every corner and crossing, and the comparator's
+# kick at the decision instant at the locked corners; outside CI, recorded in doc/operating.txt
 OPERATING_CORNERS := tt,ss_cold,ff_hot,ff_cold,ss_hot_low_supply,ff_hot_low_supply,ss_cold_res_low,ff_hot_res_high,sf_typical,fs_typical
 operating: setup all
 	signoff sim design/arclo_operating.toml operating --corner $(OPERATING_CORNERS) --schematic --out build/operating -j 4 > build/operating.log
-	@( echo "# Written by 'make operating' from design/arclo_operating.toml and benches/operating.sp (schematic)."; \
-	   grep '^operating ' build/operating.log ) > doc/operating.txt
+	signoff sim design/arclo_operating.toml kick --corner tt,ss_cold,ff_hot,ff_cold --schematic --out build/kick -j 4 > build/kick.log
+	@( echo "# Written by 'make operating' from design/arclo_operating.toml, benches/operating.sp and benches/kick.sp (schematic)."; \
+	   grep -h -E '^(operating|kick) ' build/operating.log build/kick.log ) > doc/operating.txt
 	@cat doc/operating.txt
 
 clean:

@@ -56,8 +56,10 @@ alter vacp dc = $first
 alter vacn dc = $first
 op
 let second = v(vg)
-let slope = (second - $first) / ($first - $start)
-let drive = $first + (second - $first) / (1 - slope)
+let drive = second
+if abs($first - $start) gt 1e-6
+  let drive = $first + (second - $first) / (1 - (second - $first) / ($first - $start))
+end
 alter vacp dc = $&drive
 alter vacn dc = $&drive
 op

@@ -1,8 +1,4 @@
 ARCLO input-referred noise (estimate)
-* An estimate: ngspice has no periodic noise analysis. .noise at 5 MHz on a
-* copy with the quad held and the coupling capacitors shorted gives the IF
-* output noise; the post divides it by the conversion gain that a transient
-* of the normal block, coupling capacitors in place, gives at the same corner.
 .include ../top/arclo.spice
 .include ../top/arclo_cshort.spice
 .option sparse
@@ -11,6 +7,8 @@ ARCLO input-referred noise (estimate)
 .include environment.inc
 
 * normal block: LO running, 2.41 GHz tone, code 32 loaded
+* ngspice has no periodic noise analysis, so the figure is an estimate: .noise on the copy below,
+* quad held and coupling capacitors shorted, divided by this block's transient conversion gain.
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
 + code5 code4 code3 code2 code1 code0 done arclo
 
@@ -40,18 +38,10 @@ RNIF nifp nifn 20k
 .control
 noise v(nifp,nifn) VNAC lin 2 5meg 5.001meg 1
 
-* output noise and its main parts at 5 MHz, V/rtHz
+* output noise at 5 MHz, V/rtHz, and the IF load resistor's part
 setplot noise1
 let vout = onoise_spectrum[0]
 echo "noise_out = $&vout"
-let part = sqrt(onoise.m.xnz.xcore.xpp.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn.msky130_fd_pr__nfet_01v8_lvt[0]^2)
-echo "part_pair = $&part"
-let part = sqrt(onoise.m.xnz.xcore.xlp1.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp2.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp3.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xlp4.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln1.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln2.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln3.msky130_fd_pr__pfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xln4.msky130_fd_pr__pfet_01v8_lvt[0]^2)
-echo "part_load_pmos = $&part"
-let part = sqrt(onoise_r.xnz.xcore.xrp.rbody[0]^2 + onoise_r.xnz.xcore.xrp.rhead[0]^2 + onoise_r.xnz.xcore.xrn.rbody[0]^2 + onoise_r.xnz.xcore.xrn.rhead[0]^2)
-echo "part_load_poly = $&part"
-let part = sqrt(onoise.m.xnz.xcore.xta.msky130_fd_pr__nfet_01v8[0]^2 + onoise.m.xnz.xcore.xtb.msky130_fd_pr__nfet_01v8[0]^2)
-echo "part_tail = $&part"
 let part = onoise_rnif[0]
 echo "part_if_load = $&part"
 destroy all

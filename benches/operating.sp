@@ -47,8 +47,8 @@ let resistor = (v(vdd) - v(ifp)) / (@r.xcore.xrp.rbody[resistance] + @r.xcore.xr
 let share = abs(pmos) / (abs(pmos) + resistor)
 let pmos_ua = abs(pmos) * 1e6
 let unit_na = abs(@m.xdac.xsource0.xunit.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e9
-let pair_ua = @m.xcore.xpp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let tail_margin = v(xcore.src) - @m.xcore.xta.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_ua = 16 * @m.xcore.xpp1.x1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+let tail_margin = v(xcore.src) - @m.xcore.xta1.x1.msky130_fd_pr__nfet_01v8[vdsat]
 let quad_vgs = v(lop) - v(xcore.dp)
 let pair_vds = v(xcore.dp) - v(xcore.src)
 let cm = (v(ifp) + v(ifn)) / 2

@@ -3,7 +3,15 @@
 .subckt arclo_bias VDD VSS IREF VBN VBP IVG
 
 * reference diode
-Xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ 8 fingers of 3/1 um, 6.25 uA each: gm/ID 12 to 14, V_dsat 0.15 V at ff_hot
+* 8 fingers of 3/1 um, 6.25 uA each, one instance a finger as in the tails: gm/ID 12 to 14
+Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref7 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref8 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
 
 * tail bias filter
 Xfilter IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ VBN carries no DC current: isolates the tail gates only

@@ -42,7 +42,7 @@ Con on VSS 5f
 * drain hold-up
 * The kit gives about 40 % of the input pair's channel charge to its drains as the tail falls. Without
 * these capacitors dp and dn rose 0.55 V above VDD at ff 105 C and forward-biased the precharge drains.
-Xholddp dp VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF on the node's own 31 fF: peak 0.22 V over VDD, decision 3.0 ns at ss -40 C
+Xholddp dp VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF on the node's own 31 fF: peak 0.23 V over VDD at ff 105 C, decision 3.0 ns at ss -40 C
 Xholddn dn VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ as Xholddp
 
 * precharge

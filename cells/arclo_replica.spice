@@ -6,11 +6,24 @@ XRCP LOP locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
 XRCN LON locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
 XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* replica branch: a quarter of one core branch, from the core's own units
-XBT rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=1 nf=7 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ 7 of the tail's 28 fingers
-XBP rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 of the pair's 16 fingers
-XBQP rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ1's 8 fingers, on the LO itself
-XBQN rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 2 of XQ2's 8 fingers, on the LO itself
+* replica branch: a quarter of one core branch, finger for finger as in the core
+* 7 of the tails' 56 fingers over two tails, 4 of the 16 pair fingers, 2 fingers of each quad device
+* on the LO itself, so its pair sees the core's average drain voltage
+XBT1 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT2 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT3 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT4 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT5 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT6 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBT7 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+XBP1 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
+XBP2 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
+XBP3 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
+XBP4 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
+XBQP1 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
+XBQP2 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
+XBQN1 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
+XBQN2 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
 XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of the core's eight load units
 XBR1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ four core load resistors in series
 XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=46

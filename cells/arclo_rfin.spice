@@ -10,7 +10,7 @@ XRBP VG RFGP VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 k: high-pass near 4 
 XRBN VG RFGN VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ as XRBP
 
 * gate bias string
-XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=3.95 l=0.25 nf=1 ad=1.15 as=1.15 pd=8.48 ps=8.48 $ 10 uA at the pair's density, 2.5 uA/um
+XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pair finger at 10 uA, the pair's 10.1 uA a finger
 XVGR vgs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 0.22 V below the pair's source: the tails' V_DS
 CVG VG VSS 20f
 .ends arclo_rfin

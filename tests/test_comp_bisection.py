@@ -58,6 +58,48 @@ def test_slower_decision_reported(tmp_path, rise_ns, fall_ns):
     assert read_figure(output, "decision_ns") == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("low_level", [-2e-10, 2e-10])
+def test_low_just_off_ground_accepted(tmp_path, low_level):
+    code, output = run_standin(tmp_path, low_level=low_level)
+    assert code == 0, output
+    assert read_figure(output, "decision_ns") == pytest.approx(2.0 + FIXED_DELAY_NS, abs=0.05)
+
+
+def test_low_far_below_ground_fails(tmp_path):
+    code, output = run_standin(tmp_path, low_level=-0.5)
+    assert code != 0
+    assert "no rising decision" in output
+    assert "decision_ns" not in output
+
+
+@pytest.mark.parametrize("dp_above_mv, dp_below_mv, dn_over_mv, expected_mv", [
+    (400, 200, 100, 400),
+    (200, 400, 100, 400),
+    (100, 200, 400, 400),
+    (200, 100, 400, 400),
+])
+def test_largest_overshoot_reported(tmp_path, dp_above_mv, dp_below_mv, dn_over_mv, expected_mv):
+    code, output = run_standin(tmp_path, dp_above_mv=dp_above_mv, dp_below_mv=dp_below_mv,
+                               dn_over_mv=dn_over_mv)
+    assert code == 0, output
+    assert read_figure(output, "overshoot_mv") == pytest.approx(expected_mv, abs=1)
+
+
+@pytest.mark.parametrize("device", ["BDP dp ", "BDN dn "])
+def test_missing_drain_node_fails(tmp_path, device):
+    deck = STANDIN.read_text()
+    assert device in deck
+    deck = deck.replace(device, device.split()[0] + " drain ")
+    standin = tmp_path / "missing.sp"
+    standin.write_text(deck.replace("../../benches/", f"{ROOT}/benches/"))
+    print(f"running the stand-in without the node of {device.split()[0]}", flush=True)
+    result = subprocess.run(["ngspice", "-b", standin.name], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert "overshoot_mv" not in result.stdout
+    assert "decision_ns" not in result.stdout
+
+
 def test_idle_current_taken_with_enable_low(tmp_path):
     code, output = run_standin(tmp_path, idle_ua=2.5)
     assert code == 0, output
@@ -78,7 +120,10 @@ def test_trip_point_outside_window_fails(tmp_path, offset_mv):
 
 
 def test_missing_comp_node_fails(tmp_path):
-    deck = STANDIN.read_text().replace("[comp]", "[compout]").replace("CCOMP comp ", "CCOMP compout ")
+    deck = STANDIN.read_text()
+    for text in ["clk comp standin", "CCOMP comp "]:
+        assert text in deck
+        deck = deck.replace(text, text.replace("comp ", "compout "))
     standin = tmp_path / "missing.sp"
     standin.write_text(deck.replace("../../benches/", f"{ROOT}/benches/"))
     print("running the stand-in without a comp node", flush=True)

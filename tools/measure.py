@@ -203,7 +203,7 @@ def slot_samples(t, v, slot, count, before):
     return np.interp(times, t, v)
 
 
-NOISE_PARTS = ("pair", "load_pmos", "load_poly", "tail", "if_load")
+NOISE_PARTS = ("if_load",)
 
 
 def post_noise(folder, start, stop, f_if, f_rf):

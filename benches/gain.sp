@@ -47,13 +47,13 @@ alterparam ci0=$&b0
 reset
 save v(ifp) v(ifn) v(rfp) v(rfn) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xcore.dp) v(xdut.xcore.dn) v(xdut.xcore.src)
-tran 10p 300n 0 10p
+tran 10p 250n 0 10p
 
 * least V_DS of the pair over the window, at the LO crossings
 let pair_vds = v(xdut.xcore.dp) - v(xdut.xcore.src)
 let pair_vds_n = v(xdut.xcore.dn) - v(xdut.xcore.src)
-meas tran vds_p min pair_vds from=100n to=300n > /dev/null
-meas tran vds_n min pair_vds_n from=100n to=300n > /dev/null
+meas tran vds_p min pair_vds from=50n to=250n > /dev/null
+meas tran vds_n min pair_vds_n from=50n to=250n > /dev/null
 let pair_vds_min = vds_p
 if vds_n lt vds_p
   let pair_vds_min = vds_n

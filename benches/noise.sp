@@ -46,7 +46,7 @@ let part = onoise_rnif[0]
 echo "part_if_load = $&part"
 destroy all
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 10p 300n 0 10p
+tran 10p 150n 0 10p
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)
 wrdata gain.txt ifd rfd

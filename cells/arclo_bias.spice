@@ -29,15 +29,15 @@ Civg IVG VSS 10f
 
 * trim DAC master current
 * The step is 2 I_u R_eff, with R_eff the load resistor in parallel with the fixed 10 kohm that
-* the IF load puts on each side. I_u is therefore split the same way: 43% follows 1/R_poly and
-* 57% is a fixed copy of IREF, so the step holds over resistor corners.
-Xdac_follower VBP VBN dac_source VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=4 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ W/L 2.25 at 4.7 uA: one Xref finger's density
-Xdac_resistor dac_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27.2 $ 27.4 k: 4.7 uA, the 1/R_poly share
+* the IF load puts on each side. I_u is therefore split the same way: 44% follows 1/R_poly and
+* 56% is a fixed copy of IREF, so the step holds over resistor corners.
+Xdac_follower VBP VBN dac_source VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 nf=2 ad=1.363 as=2.726 pd=9.98 ps=19.96 $ W/L 2.35 at 4.9 uA: one Xref finger's density
+Xdac_resistor dac_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 26.2 k: 4.9 uA, the 1/R_poly share
 Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one Xref finger: 6.25 uA, the fixed share
 Cvbp VBP VSS 10f
 
 * trim DAC master
-* 92 separate copies of the DAC unit carry 11 uA, 0.119 uA a unit. One wide multi-finger device
+* 92 separate copies of the DAC unit carry 11.2 uA, 0.122 uA a unit. One wide multi-finger device
 * would not do: the kit scales its corner threshold shift by 1/W, which moved the mirror ratio by
 * 7% at ss_cold.
 Xmaster1 VDD VBP arclo_bias_master4

@@ -258,7 +258,7 @@ def test_noise_known_answer(tmp_path):
     (tmp_path / "run.log").write_text("noise_out = 4.0e-8\n" + parts)
     figures = measure.post_noise(tmp_path, 100e-9, 300e-9, 10e6, 2.41e9)
     assert figures["vn_nv"] == pytest.approx(10.0, rel=0.01)
-    assert figures["vn_pair_nv"] == pytest.approx(5.0, rel=0.01)
+    assert figures["vn_if_load_nv"] == pytest.approx(5.0, rel=0.01)
 
 
 def test_noise_missing_line(tmp_path):

@@ -37,7 +37,7 @@ build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid
 
 # the whole mixer at typical: search, load, mix
-run: setup all
+run: setup all layout
 	signoff sim signoff/arclo.toml gain --corner tt
 
 pytest: setup all

@@ -1,8 +1,4 @@
 ARCLO calibration from power-up
-* The supply rises over 100 ns with the LO running; reset is released 1 us
-* after the supply is valid. Offsets are means over 48 LO periods: before trim
-* at codes 32 (in reset) and 31 (a second run with LOAD), after trim once the
-* search is done.
 .include ../top/arclo.spice
 .param ramp=1 t_ramp=100n lo_held=0 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1100n load=0
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
@@ -15,7 +11,9 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
 save v(ifp) v(ifn) v(done) v(vdd)
 
 * run 1: power-up and search
-tran 10p 1440n 0 20p
+* The supply ramps over 100 ns with the LO running and reset is released 1 us later, as the pin
+* table asks. A 30 ps step limit gave the same code and offset as 20 ps at tt (0.502 mV both).
+tran 10p 1440n 0 30p
 let ifd = v(ifp) - v(ifn)
 let tdone = -1
 meas tran tdone when v(done)=0.9 rise=1

@@ -1,10 +1,10 @@
 * ARCLO replica load bias
 .subckt arclo_replica VDD VSS VBN VG LOP LON VBP VLG AMPO
 
-* LO common mode: 100 kohm from each LO pin, 1 pF to ground
-XRCP LOP locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
-XRCN LON locm VSS sky130_fd_pr__res_high_po w=0.35 l=107
-XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* LO common mode
+XRCP LOP locm VSS sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 k: loads each LO pin lightly
+XRCN LON locm VSS sky130_fd_pr__res_high_po w=0.35 l=107 $ as XRCP
+XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: pole at 3 MHz with the two 100 k, far below the LO
 
 * replica branch: a quarter of one core branch, finger for finger as in the core
 * 7 of the tails' 56 fingers over two tails, 4 of the 16 pair fingers, 2 fingers of each quad device
@@ -83,20 +83,20 @@ XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 a
 XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSD
 XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: 51 mV at 17 units
 
-* first stage: NMOS pair at 6.25 uA a side, inputs near 1.0 V; tail 2 diode fingers
-XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
-XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2
-XA2 a2 rsh atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2
-XA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first stage
+XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ 2 bias fingers: 12.5 uA
+XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2 $ inputs near 1.0 V; L 1 for offset
+XA2 a2 rsh atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2 $ as XA1
+XA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, LVT for headroom at 1.62 V
+XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XA3
 
-* second stage: 4 times the mirror's width at 4 times its current (4 diode fingers), so no systematic offset
-XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18
-XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7
+* second stage
+XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18 $ 4 times XA4 at 4 times its current: no systematic offset
+XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7 $ 4 bias fingers: 25 uA
 
-* Miller compensation: 2 pF and a nulling resistor; loop unity gain 2 to 12 MHz over the corners
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7
+* Miller compensation
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF: unity gain 12 to 45 MHz, phase margin 66 deg or more over the corners
+XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 k nulling resistor: its zero sits near the unity gain
 
 * estimated wire loads
 CWR rnode VSS 10f

@@ -2,10 +2,13 @@ ARCLO design review
 ===================
 
 The plan was reviewed before any design work by reviewers who had no part in
-it, working concrete cases through it by hand. A second reading of the plan
-added cases R2-1 to R2-3. Each finding below names its fix, or the reason for
-none, and the row, bench or run that covers it. Figures quoted here come from
-the runs named beside them.
+it, who worked concrete cases through it by reading and calculation. A second
+reading of the plan added cases R2-1 to R2-3. The first circuit was then
+reviewed as landed, with runs outside CI (cases R3-1 to R3-8), and the repair
+that followed, which changed the load and the DAC's bias, was read and run by
+a reviewer who had no part in it (cases R4-n). Each finding below names its
+fix, or the reason for none, and the row, bench or run that covers it.
+Figures quoted here come from the runs named beside them.
 
 .. list-table::
    :header-rows: 1
@@ -39,14 +42,17 @@ the runs named beside them.
      - moderate
      - With source degeneration the 4kT R_S term and the loads' channel noise
        push the estimate to 15.3 nV/rtHz.
-     - No degeneration; the load PMOS carries under half of the branch current.
-     - row input_noise
+     - No degeneration. The load PMOS now carries 36 to 72% of the load
+       current (R3-1) and gives 3.5 of the 13.9 nV/rtHz at ff_hot; the wider
+       pair (R3-4) pays for it.
+     - row input_noise; benches/noise_parts.sp (make operating)
    * - DR-4
      - moderate
      - At ss, -40 C a narrow quad device needs V_GS 0.72 V at 75 uA, which
        pushes the pair into triode at each LO crossing.
-     - Quad devices 24 um at L 0.15 um: V_GS 0.61 V tt, 0.69 V ss cold (no body
-       effect) at 75 uA, fT 16 GHz. The ss_cold margin is still thin.
+     - Quad devices 24 um at L 0.15 um. With the held quad at 162 uA and body
+       effect, V_GS is 0.73 V at tt and 0.82 V at ss_cold, and the pair keeps
+       0.36 V of V_DS there (operating bench).
      - row conversion_gain at ss_cold
    * - DR-5
      - moderate
@@ -59,17 +65,17 @@ the runs named beside them.
      - serious
      - With R_L 9 k the LSB reaches 1.53 mV at res high, 105 C, 1.98 V, and
        at R_eff 3.0 k the range at 1.62 V is 28.4 mV.
-     - R_L 8 kohm a side.
-     - rows trim_range, trim_lsb at every corner
+     - R_L 8 kohm a side, later 10.9 kohm with a unit current that follows
+       R_L in parallel with 10 kohm (R3-1, R3-3).
+     - rows trim_range, trim_lsb at every corner; crossing runs
    * - DR-7
      - serious
      - With I_u fixed by IREF, range and LSB leave a +-3% window for I_u over
        corners.
-     - I_u is the threshold difference of nfet_01v8 and nfet_01v8_lvt at equal
-       density (129 to 130 mV over the three corners) over res_high_po, mirrored
-       by 80 unit copies. Where the resistor corner runs against the transistor
-       corner the tracking is about 70% (the block bench at the four crossings);
-       an amplifier loop would cure it and is not built.
+     - I_u was the threshold difference of nfet_01v8 and nfet_01v8_lvt at
+       equal density over res_high_po. Since R3-3 it is 44% that current and
+       56% a fixed copy of IREF, the ratio of 1/R_L to the IF load's fixed
+       1/10 kohm, so the step follows R_eff rather than R_L.
      - rows trim_range, trim_lsb at every corner
    * - DR-8
      - moderate
@@ -109,16 +115,18 @@ the runs named beside them.
      - StrongARM drain nodes rise about 0.5 V above VDD at the start of each
        evaluation (the kit gives 40% of the large pair's channel charge to the
        drain), so a 1.8 V device briefly sees about 2.2 V.
-     - None yet: 30 fF a side halves it at some cost in speed. It lasts only
-       while the search runs (about 250 ns after each reset).
-     - open; comparator bench
+     - A 40 fF MIM capacitor from each drain node to VSS (R3-6): the peak is
+       0.23 V over VDD at ff_hot, 0.557 V before.
+     - comp bench, overshoot_mv at every corner (doc/comp_review.rst)
    * - D-2
      - moderate
      - Each comparator evaluation pulls the IF common mode down by about 60 mV
        and kicks the difference by up to 16 mV.
-     - The decision 1.5 periods after each DAC change sees a residue of about
-       0.08 mV; the comparator is idle outside the search.
-     - row offset_trim (cal bench)
+     - At the decision instant the kicks of the earlier evaluations leave
+       0.10 to 0.24 mV on the IF difference (kick bench, sampled 20 ps before
+       each evaluation with the comparator clocked against idle, R3-8); the
+       comparator is idle outside the search.
+     - row offset_trim (cal bench); benches/kick.sp (make operating)
    * - R2-1
      - serious
      - Released 100 ns after power-up, the search decides while the bias and
@@ -131,10 +139,11 @@ the runs named beside them.
      - serious
      - No bench measures conversion gain on the extracted core, so the layout's
        2.4 GHz losses would never be simulated.
-     - Once arclo_core is drawn its extracted netlist replaces the schematic in
-       the gain and ifbw benches (signoff's layout key); until then both rows
-       are judged on the schematic and the drawn core is listed as pending.
-     - signoff/pending (arclo_core)
+     - The core is drawn (layout/arclo_core.py) and signoff/arclo.toml names its
+       layout, so every bench that includes the core simulates its extracted
+       netlist, with wiring capacitance (parasitics "c").
+     - rows conversion_gain, if_bandwidth (extracted core); signoff/arclo_core.toml
+       (core_bandwidth)
    * - R2-3
      - moderate
      - Dividing .noise by the gain of the C_c-shorted copy leaves out the
@@ -142,6 +151,85 @@ the runs named beside them.
      - The noise bench runs .noise on the shorted copy only and divides by the
        transient gain of the normal block in the same deck.
      - row input_noise
+   * - R3-1
+     - serious
+     - At ff, 1.98 V, -40 C, resistors low, the 8 kohm load resistors carried
+       the whole branch current: load PMOS 34 pA, VLG at the rail (1.95 V),
+       loop gain below 1, IF common mode 1.091 V set open loop.
+     - R_L 10.9 kohm (res_high_po 1.41 x 46 um) and four PMOS units of 5/1 um
+       a side, saturated at 1.62 V. The PMOS carries 36% of the load current
+       at ff_cold and 55 to 72% elsewhere, VLG is 0.42 V or more inside the
+       amplifier's range, and the phase margin is 66 deg or more. The unit
+       current now follows R_eff (R3-3). The change was read and run by a
+       reviewer with no part in it (R4 cases below). doc/failures/replica_ff_cold.rst.
+     - rows replica_phase_margin, if_common_mode, vlg_low_margin,
+       vlg_high_margin at four corners; operating table below; crossing runs
+   * - R3-2
+     - serious
+     - The core load was one 4 um finger against the replica's 1 um one (ratio
+       3.75 at tt, 2.68 at ff_hot), and the replica quad, held at the LO
+       common mode, put its pair in triode at ss_cold: the core's IF common
+       mode sat 14 to 29 mV below the replica node.
+     - The core loads are eight instances of the replica's own unit; every
+       matched finger of tails, pair and quad is its own instance in core and
+       replica alike (doc/failures/finger_corner_shift.rst); the replica's quad
+       is two fingers on LOP and two on LON, so its pair sees the core's own
+       drain waveform, held or running; the level shift's sink mirrors DAC
+       units (doc/failures/replica_level_shift.rst). Copy error 0.64 to
+       0.91 mV on the extracted core.
+     - the project's row replica_copy_error (replica.cm_error_mv within
+       +-10 mV) at four corners
+   * - R3-3
+     - serious
+     - With the DAC units' mismatch drawn, the largest step at ff_hot, 1.98 V
+       was 1.510 and 1.568 mV.
+     - Unit current 44% threshold difference over res_high_po and 56% fixed
+       copy of IREF (arclo_bias), load PMOS saturated at 1.62 V so R_eff hardly
+       moves with supply. Largest step with mismatch 1.378 mV, smallest span
+       32.5 mV. doc/failures/trim_step_mismatch.rst.
+     - rows trim_range, trim_lsb with 2 samples at four corners; trim at the
+       crossings
+   * - R3-4
+     - serious
+     - The noise estimate was 14.58 to 14.66 nV/rtHz at every hot corner and
+       15.42 with 25 fF on dp and dn.
+     - The pair is 16 fingers of 4/0.25 um a side (gm/ID 16.5 at ff_hot) and
+       the tail 162 uA a side, within the specification's "about 150 uA",
+       for its gm. With 25 fF estimated on dp and dn the schematic gave
+       12.72 nV/rtHz at ff_hot; the extracted core (27 fF wiring on dp and dn)
+       gives 13.9.
+     - row input_noise on the extracted core at four corners
+   * - R3-5
+     - moderate
+     - The comparator bench's guard prior < 0 voided correct decisions when
+       COMP sat 0.3 nV below ground (3 of 20 samples at ss_cold).
+     - Every measure starts at -1000, and only that value marks a failed
+       measure. doc/failures/comp_decision_guard.rst; comp run at ss_cold and
+       ff_cold with all 20 samples (doc/comp_review.rst).
+     - row comparator_offset; tests/test_comp_bisection.py
+   * - R3-6
+     - moderate
+     - The StrongARM's dp reached 2.53 V, 0.55 V over VDD, at ff_hot.
+     - The bench prints overshoot_mv; 40 fF MIM from each drain node to VSS
+       holds it at 230 mV (ff_hot), 143 to 205 mV elsewhere.
+       doc/failures/comp_drain_overshoot.rst. The latch nodes op and on still
+       rise about 0.17 V over VDD at ff_hot; the bench does not measure them.
+     - comp bench at every corner (doc/comp_review.rst)
+   * - R3-7
+     - moderate
+     - The search_polarity fault matched the word "failed", which any pytest
+       failure prints.
+     - The fault now needs "search at 5.2 mV: code 0, expected 36", a line that
+       only a search running to the wrong rail prints.
+     - the fault itself (signoff/arclo.toml)
+   * - R3-8
+     - minor
+     - Size comments that did not hold, a committed debug log, a claim of
+       review "by hand", and a kick residue of 0.08 mV quoted without its run.
+     - Comments rewritten beside each device from the operating bench's
+       figures; dbg.log removed; the opening of this file corrected; the kick
+       residue measured at the decision instant (D-2, benches/kick.sp).
+     - review of the files; make operating
 
 Figures behind the serious findings
 -----------------------------------

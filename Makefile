@@ -57,13 +57,15 @@ crossings: setup all
 	$(PYTHON) tools/crossings.py
 
 # load share, unit current, R_eff and headroom at every corner and crossing, and the comparator's
-# kick at the decision instant at the locked corners; outside CI, recorded in doc/operating.txt
+# kick at the decision instant and the noise parts at the locked corners; outside CI, recorded in
+# doc/operating.txt
 OPERATING_CORNERS := tt,ss_cold,ff_hot,ff_cold,ss_hot_low_supply,ff_hot_low_supply,ss_cold_res_low,ff_hot_res_high,sf_typical,fs_typical
 operating: setup all
 	signoff sim design/arclo_operating.toml operating --corner $(OPERATING_CORNERS) --schematic --out build/operating -j 4 > build/operating.log
 	signoff sim design/arclo_operating.toml kick --corner tt,ss_cold,ff_hot,ff_cold --schematic --out build/kick -j 4 > build/kick.log
-	@( echo "# Written by 'make operating' from design/arclo_operating.toml, benches/operating.sp and benches/kick.sp (schematic)."; \
-	   grep -h -E '^(operating|kick) ' build/operating.log build/kick.log ) > doc/operating.txt
+	signoff sim design/arclo_operating.toml noise_parts --corner tt,ss_cold,ff_hot,ff_cold --schematic --out build/noise_parts -j 4 > build/noise_parts.log
+	@( echo "# Written by 'make operating' from design/arclo_operating.toml and benches/operating.sp, kick.sp and noise_parts.sp (schematic)."; \
+	   grep -h -E '^(operating|kick|noise_parts) ' build/operating.log build/kick.log build/noise_parts.log ) > doc/operating.txt
 	@cat doc/operating.txt
 
 clean:

@@ -24,8 +24,12 @@ Xbias vdd 0 iref vbn vbp vg arclo_bias
 Xrfin rfp rfn rfgp rfgn vg 0 arclo_rfin
 Xcore vdd 0 rfgp rfgn lop lon ifp ifn vbn vlg arclo_core
 Xreplica vdd 0 vbn vg lop lon vbp vlg ampo arclo_replica
-* break the loop for AC only; the post takes T = -v(ampo)/v(vlg)
+* break the loop for AC only, by a voltage and then a current injection
+* The gates on VLG are no high impedance beside the amplifier's output, so the post combines
+* both return ratios (double injection) rather than trusting -v(ampo)/v(vlg).
 VINJ vlg ampo DC 0 AC 1
+IINJ 0 vlg DC 0 AC 0
+CWLG vlg 0 15f
 Xdac vdd 0 vbp ifp ifn d5 d0 d0 d0 d0 d0 arclo_trimdac
 Xcomp vdd 0 ifp ifn ck en cmp arclo_comp
 CCMP cmp 0 5f
@@ -52,5 +56,9 @@ echo "cm_error_mv = $&cm_error"
 
 ac dec 40 1k 20G
 wrdata loop.txt v(ampo) v(vlg)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 1k 20G
+wrdata loopi.txt i(vinj) v(vlg)
 .endc
 .end

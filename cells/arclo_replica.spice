@@ -95,7 +95,7 @@ XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.
 XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7 $ 4 bias fingers: 25 uA
 
 * Miller compensation
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF: unity gain 12 to 45 MHz, phase margin 66 deg or more over the corners
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 67 deg or more over corners and crossings (double injection)
 XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 k nulling resistor: its zero sits near the unity gain
 
 * estimated wire loads

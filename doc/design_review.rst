@@ -231,12 +231,249 @@ Figures quoted here come from the runs named beside them.
        residue measured at the decision instant (D-2, benches/kick.sp).
      - review of the files; make operating
 
-Figures behind the serious findings
------------------------------------
+Load, unit current and step at every corner and crossing
+--------------------------------------------------------
 
-Each figure below was printed by ``signoff sim signoff/arclo.toml BENCH
---corner tt,ss_cold,ff_hot --samples 0`` on the schematic of commit 4ff8005,
-nominal devices, in the order tt / ss_cold / ff_hot.
+The table gives, for each locked corner and crossing, the PMOS's share of the
+load current, R_eff a side (half the differential impedance at 100 kHz), the
+DAC unit current, the step 2 I_u R_eff without mismatch, the IF time constant
+and the tails' V_DS - V_dsat. It was printed by ``make operating``
+(design/arclo_operating.toml, benches/operating.sp, with ``--schematic`` since
+it reads device currents) on commit 58e6fad, at each corner's own supply, and
+is recorded in doc/operating.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - PMOS share (%)
+     - R_eff (kohm)
+     - I_u (nA)
+     - step (mV)
+     - IF tau (ns)
+     - tail margin (mV)
+   * - tt
+     - 57
+     - 4.83
+     - 122.5
+     - 1.183
+     - 5.70
+     - 112
+   * - ss_cold
+     - 71
+     - 4.82
+     - 116.4
+     - 1.123
+     - 5.69
+     - 126
+   * - ff_hot
+     - 40
+     - 4.64
+     - 129.2
+     - 1.199
+     - 5.50
+     - 98
+   * - ff_cold
+     - 36
+     - 4.44
+     - 130.8
+     - 1.160
+     - 5.25
+     - 136
+   * - ss_hot_low_supply
+     - 72
+     - 4.67
+     - 116.6
+     - 1.090
+     - 5.54
+     - 88
+   * - ff_hot_low_supply
+     - 63
+     - 4.20
+     - 126.5
+     - 1.062
+     - 4.99
+     - 92
+   * - ss_cold_res_low
+     - 60
+     - 4.33
+     - 127.3
+     - 1.102
+     - 5.11
+     - 115
+   * - ff_hot_res_high
+     - 55
+     - 5.21
+     - 119.4
+     - 1.245
+     - 6.17
+     - 114
+   * - sf_typical
+     - 57
+     - 4.83
+     - 121.2
+     - 1.170
+     - 5.69
+     - 109
+   * - fs_typical
+     - 57
+     - 4.82
+     - 123.8
+     - 1.194
+     - 5.69
+     - 115
+
+The PMOS share is 36% at ff_cold and above 30% with a 20% margin everywhere.
+The step without mismatch runs from 1.06 to 1.24 mV. With the DAC units'
+mismatch, the two fixed-seed samples of the locked rows raise the largest step
+by up to 11% (1.378 mV at ss_cold, 1.98 V) and lower the span by up to 1%
+(32.5 mV at ff_hot, 1.62 V). Applied to the crossing with the largest step
+(ff_hot_res_high, 1.245 mV), the same factor gives 1.38 mV, 8% under 1.5 mV. The
+smallest span at a crossing is 33.4 mV at ff_hot_low_supply (trim bench,
+nominal devices), 11% over 30 mV. The IF time constant is at most 6.2 ns: the
+DAC's step settles over 30 ns (1.5 clock periods) to its decision, 4.9 time
+constants, and over the 10 ns half period 1.6 time constants. The kick of the
+comparator's own evaluation leaves 0.10 to 0.24 mV at the next decision
+(benches/kick.sp, D-2).
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the six crossings of
+crossings/arclo_crossings.toml with ``make crossings`` (tools/crossings.py, one
+``signoff sim crossings/arclo_crossings.toml BENCH --corner CROSSING`` a run,
+the command of each run in doc/crossings.csv) on commit 3343843, whose
+uncommitted changes then were documents and device comments only. The core is
+the extracted one; trim ran at the crossing's own supply without mismatch, comp
+with 4 mismatch samples. All 42 runs gave their figures, and every figure below
+meets the limit of its row at the locked corners (labelled by reading each
+record of doc/crossings.csv). The supply current's limit holds at tt alone and
+is shown for reference; the span's limit holds at 1.62 V, so the span at
+ff_hot_res_high (1.98 V) is only indicative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench: figure
+     - limit
+     - ss 1.62 V 105 C res high
+     - ff 1.62 V 105 C res low
+     - ss 1.62 V -40 C res low
+     - ff 1.98 V 105 C res high
+     - sf 1.8 V 27 C
+     - fs 1.8 V 27 C
+   * - replica: pm_deg (deg)
+     - >= 60
+     - 96.24 met
+     - 65.33 met
+     - 80.72 met
+     - 98.25 met
+     - 92.72 met
+     - 82.64 met
+   * - replica: cm_error_mv (mV)
+     - within +-10
+     - 0.7346 met
+     - 0.8976 met
+     - 0.4896 met
+     - 1.174 met
+     - 0.9703 met
+     - 0.5729 met
+   * - replica: vlg_low_margin_v (V)
+     - >= 0.1
+     - 0.5545 met
+     - 0.7329 met
+     - 0.4561 met
+     - 1.13 met
+     - 0.668 met
+     - 0.9052 met
+   * - replica: vlg_high_margin_v (V)
+     - >= 0.1
+     - 0.7655 met
+     - 0.5871 met
+     - 0.8639 met
+     - 0.5497 met
+     - 0.832 met
+     - 0.5948 met
+   * - startup: settle_ns (ns)
+     - <= 1000
+     - 632.3 met
+     - 316.3 met
+     - 340.3 met
+     - 627.2 met
+     - 462.6 met
+     - 472.8 met
+   * - startup: cm_v (V)
+     - 0.95 to 1.15
+     - 1.065 met
+     - 1.057 met
+     - 1.049 met
+     - 1.072 met
+     - 1.059 met
+     - 1.06 met
+   * - trim: range_mv (mV)
+     - >= 30
+     - 34.31 met
+     - 33.43 met
+     - 34.71 met
+     - 39.19 met
+     - 36.85 met
+     - 37.6 met
+   * - trim: lsb_mv (mV)
+     - <= 1.5
+     - 1.09 met
+     - 1.063 met
+     - 1.102 met
+     - 1.247 met
+     - 1.171 met
+     - 1.196 met
+   * - ifbw: bw_mhz (MHz)
+     - >= 20
+     - 27.82 met
+     - 31.12 met
+     - 30.24 met
+     - 25.17 met
+     - 27.3 met
+     - 27.11 met
+   * - idd: idd_ma (mA)
+     - <= 1.0
+     - 0.4824 met
+     - 0.4876 met
+     - 0.4822 met
+     - 0.4886 met
+     - 0.4834 met
+     - 0.4854 met
+   * - comp: offset_mv sigma (mV)
+     - <= 2
+     - 0.594 met
+     - 0.411 met
+     - 0.53 met
+     - 0.391 met
+     - 0.545 met
+     - 0.416 met
+   * - comp: overshoot_mv greatest (mV)
+     - reported
+     - 161.2
+     - 212.3
+     - 172.7
+     - 187.8
+     - 192.1
+     - 171.6
+   * - noise: vn_nv (nV/rtHz)
+     - <= 15
+     - 13.07 met
+     - 13.66 met
+     - 7.931 met
+     - 14.16 met
+     - 10.25 met
+     - 10.68 met
+
+Figures of the first circuit
+----------------------------
+
+These figures of the first circuit stand behind DR-n and R2-n. Each was printed
+by ``signoff sim signoff/arclo.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``
+on the schematic of commit 4ff8005, nominal devices, in the order
+tt / ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -278,3 +278,80 @@ def test_read_complex_known_and_garbled(tmp_path):
         measure.read_complex(path, 2)
     with pytest.raises(MeasureError):
         measure.read_complex(tmp_path / "absent.txt", 2)
+
+
+# double injection
+
+def loaded_loop(f, gain=1000.0, pole=10e3, second=30e6, source_ohm=5e3, load_farad=0.2e-12):
+    """A loop whose amplifier (open-circuit gain G, output resistance Zs) drives a capacitive load Zl."""
+    s = 2j * np.pi * f
+    g = gain / ((1 + s / (2 * np.pi * pole)) * (1 + s / (2 * np.pi * second)))
+    zs = source_ohm * np.ones_like(s)
+    zl = 1 / (s * load_farad)
+    return g, zs, zl, g * zl / (zs + zl)
+
+
+def test_double_injection_recovers_the_loaded_loop():
+    f = np.logspace(3, 10, 400)
+    g, zs, zl, true = loaded_loop(f)
+    a = zs / zl
+    voltage_ratio = true * (1 + a) + a
+    current_ratio = true * (1 + 1 / a) + 1 / a
+    assert np.allclose(measure.double_injection(voltage_ratio, current_ratio), true, rtol=1e-9)
+    assert np.allclose(measure.double_injection(current_ratio, voltage_ratio), true, rtol=1e-9)
+
+
+def test_double_injection_garbled():
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.ones(3), np.ones(4))
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.array([1.0, np.nan]), np.ones(2))
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.array([-1.0]), np.array([-1.0]))
+
+
+def write_replica_case(folder, f, g, zs, zl, shift=1.0):
+    # voltage injection: v(vlg) - v(ampo) = 1, ampo = e - Zs i, e = -G v(vlg), v(vlg) = Zl i
+    vl = 1 / (1 + g + zs / zl)
+    va = vl - 1
+    # current injection: 1 A into vlg, the source at 0
+    vli = 1 / (1 / zl + (1 + g) / zs)
+    current = vli * (1 + g) / zs
+    f2 = f * shift
+    np.savetxt(folder / "loop.txt", np.column_stack([f, va.real, va.imag, f, vl.real, vl.imag]))
+    np.savetxt(folder / "loopi.txt", np.column_stack([f2, current.real, current.imag, f2, vli.real, vli.imag]))
+
+
+def test_replica_loop_known_answer(tmp_path):
+    f = np.logspace(3, 10, 800)
+    g, zs, zl, true = loaded_loop(f)
+    write_replica_case(tmp_path, f, g, zs, zl)
+    frequency, loop = measure.replica_loop(tmp_path)
+    assert np.allclose(loop, true, rtol=1e-6)
+    margin, unity = measure.phase_margin(frequency, loop)
+    expected_margin, expected_unity = measure.phase_margin(f, true)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    # the voltage ratio alone reads the loaded loop wrongly, as the old bench did
+    vl = 1 / (1 + g + zs / zl)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, -(vl - 1) / vl)
+
+
+def test_replica_loop_mismatched_sweeps(tmp_path):
+    f = np.logspace(3, 10, 200)
+    g, zs, zl, _ = loaded_loop(f)
+    write_replica_case(tmp_path, f, g, zs, zl, shift=1.01)
+    with pytest.raises(MeasureError):
+        measure.replica_loop(tmp_path)
+    (tmp_path / "loopi.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.replica_loop(tmp_path)
+
+
+def test_phase_margin_refuses_a_second_crossing():
+    f = np.logspace(3, 10, 400)
+    s = 2j * np.pi * f
+    loop = 1000 / (1 + s / (2 * np.pi * 10e3)) + 3 * s / (2 * np.pi * 1e9)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(f, loop)

@@ -136,12 +136,42 @@ def phase_margin(frequency, loop_gain):
     if len(below) == 0:
         raise MeasureError("the loop gain never falls below 1 within the sweep")
     index = below[0]
+    if np.any(magnitude[index:] > 1):
+        raise MeasureError("the loop gain rises above 1 again after its crossing: the loop break is not valid there")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     m0, m1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
     share = m0 / (m0 - m1)
     unity = 10 ** (math.log10(frequency[index - 1]) + share * (math.log10(frequency[index]) - math.log10(frequency[index - 1])))
     angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return 180.0 + angle, unity
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain from a voltage-injection and a current-injection return ratio at one break point."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    if voltage_ratio.shape != current_ratio.shape or voltage_ratio.size == 0:
+        raise MeasureError("the two return ratios do not cover the same frequencies")
+    if not (np.all(np.isfinite(voltage_ratio)) and np.all(np.isfinite(current_ratio))):
+        raise MeasureError("a return ratio is not finite")
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(np.abs(denominator) < 1e-12):
+        raise MeasureError("the two return ratios cancel: no loop gain can be formed")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def replica_loop(folder):
+    """Loop gain of the replica loop from loop.txt (v(ampo), v(vlg)) and loopi.txt (i(vinj), v(vlg))."""
+    frequency, (source_side, load_side) = read_complex(Path(folder, "loop.txt"), 2)
+    current_frequency, (source_current, _) = read_complex(Path(folder, "loopi.txt"), 2)
+    if len(frequency) != len(current_frequency) or np.any(np.abs(frequency - current_frequency) > 1e-6 * frequency):
+        raise MeasureError("the voltage and current injections were swept over different frequencies")
+    if np.any(load_side == 0) or np.any(source_current == 1):
+        raise MeasureError("a return ratio has a zero denominator")
+    # the amplifier returns -i(vinj); the gates take that plus the injected 1 A
+    voltage_ratio = -source_side / load_side
+    current_ratio = source_current / (1 - source_current)
+    return frequency, double_injection(voltage_ratio, current_ratio)
 
 
 def trim_figures(codes, differential):
@@ -259,8 +289,8 @@ def main(argv=None):
             span, lsb = trim_figures(np.arange(64), values)
             figures = {"range_mv": 1e3 * span, "lsb_mv": 1e3 * lsb}
         elif arguments.what == "replica":
-            frequency, (source_side, load_side) = read_complex(folder / "loop.txt", 2)
-            margin, unity = phase_margin(frequency, -source_side / load_side)
+            frequency, loop_gain = replica_loop(folder)
+            margin, unity = phase_margin(frequency, loop_gain)
             figures = {"pm_deg": margin, "unity_mhz": unity / 1e6}
         elif arguments.what == "startup":
             t, (common_mode,) = read_columns(folder / "startup.txt", 1)

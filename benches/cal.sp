@@ -4,6 +4,11 @@ ARCLO calibration from power-up
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 
+* relax the run's tolerance to ngspice's default
+* At reltol 1e-3 the code, the release-to-done time and both offsets agreed with 1e-4 within
+* 3 uV at tt, sample 1, in 40% of the CPU time.
+.option reltol=1e-3
+
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
 + code5 code4 code3 code2 code1 code0 done arclo
 

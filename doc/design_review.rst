@@ -159,7 +159,7 @@ Figures quoted here come from the runs named beside them.
      - R_L 10.9 kohm (res_high_po 1.41 x 46 um) and four PMOS units of 5/1 um
        a side, saturated at 1.62 V. The PMOS carries 36% of the load current
        at ff_cold and 55 to 72% elsewhere, VLG is 0.42 V or more inside the
-       amplifier's range, and the phase margin is 66 deg or more. The unit
+       amplifier's range, and the phase margin is 67 deg or more (R4-1). The unit
        current now follows R_eff (R3-3). The change was read and run by a
        reviewer with no part in it (R4 cases below). doc/failures/replica_ff_cold.rst.
      - rows replica_phase_margin, if_common_mode, vlg_low_margin,
@@ -230,6 +230,72 @@ Figures quoted here come from the runs named beside them.
        figures; dbg.log removed; the opening of this file corrected; the kick
        residue measured at the decision instant (D-2, benches/kick.sp).
      - review of the files; make operating
+   * - R4-1
+     - serious
+     - The replica bench took the loop gain as -v(ampo)/v(vlg) across a series
+       source, but the gates on VLG are no high impedance beside the
+       amplifier's output: that ratio dips to -8.6 dB at 25 MHz and climbs
+       back to +26 dB at 10 GHz (ff_hot). By double injection the margin was
+       57.8 deg at ss_cold and 57.2 deg at ff_hot where the bench printed 110
+       and 66. The first circuit's figures (DR-8: 77 to 84 deg) came from the
+       same method.
+     - The bench injects a voltage and then a current at the break and the
+       post combines both return ratios (tools/measure.py, double_injection,
+       tested on a loaded loop with a known answer); phase_margin refuses a
+       loop gain that rises above 1 again. The bench carries the top level's
+       15 fF on VLG. The Miller capacitor is 5.8 pF (MIM 54 x 54 um): 68.0 deg
+       at ss_cold, 69.0 at ff_hot, 67.2 at ff_hot_low_supply and 86 or more
+       elsewhere. Not fixed: at ss_cold with IREF at 55 uA the margin is
+       50.8 deg (the reviewer's copy with 5.8 pF); the IREF range is for the
+       datasheet's operating ranges.
+     - row replica_phase_margin at four corners; replica at the six crossings
+       (commit d01b7e0, ``signoff sim crossings/arclo_crossings.toml replica``)
+   * - R4-2
+     - moderate
+     - The replica copies the core only for nominal devices. With mismatch
+       (20 samples) the core's IF common mode minus the replica node has a
+       sigma of 15.8 mV (ff_hot) to 26.7 mV (ss_cold), -50.9 to +38.3 mV in
+       all. The 7 replica tail fingers and the single replica PMOS unit give
+       about 20 mV sigma each, the level-shift mirror about 5 mV, since any
+       replica current error appears four times on the core's node. At an LO
+       common mode of 0.94 V, 4 of 20 samples at ss_cold put the IF common
+       mode below 0.95 V (lowest 0.9415 V).
+     - Not fixed yet. The rows if_common_mode and replica_copy_error are judged
+       on nominal devices, where the copy error is under 1.2 mV. A replica of
+       half a branch (about 40 uA more) or larger replica devices would cut
+       the spread; listed in signoff/pending (replica_mismatch).
+     - signoff/pending
+   * - R4-3
+     - moderate
+     - The load PMOS runs saturated at every corner and crossing (V_SD -
+       V_dsat 0.11 V at ss_hot_low_supply and ff_hot_low_supply, up to 0.68 V
+       at ff_cold), while the specification names PMOS triode loads; the gm of
+       the saturated load exceeds 1/R_L 3 times at ff_hot and 7 times at
+       ss_cold, against the plan's DR-3 budget.
+     - Not fixed. The loads stay replica-biased PMOS devices without CMFB, but
+       not in triode. A triode load needs a unit current that follows the
+       load's own conductance (a copy of the load at VLG at a fixed drop, a new
+       loop with its own stability and start-up) to hold the step window over
+       supply; listed in signoff/pending (load_triode). The noise, offset and
+       common-mode figures below are those of the saturated load.
+     - signoff/pending
+   * - R4-4
+     - moderate
+     - Input noise on the extracted core is 13.93 nV/rtHz at ff_hot and 14.16
+       at ff_hot_res_high, over the 13.5 aimed at before drawing; the
+       saturated load PMOS gives 16.4 of the 65.7 nV/rtHz at the output at
+       ff_hot (13.49 without it).
+     - None beyond R3-4: the row's limit is 15 and is met at every corner and
+       crossing; lower load gm follows with R4-3.
+     - row input_noise
+   * - R4-5
+     - minor
+     - The load's mismatch alone gives a differential current sigma of 1.55 uA
+       at ss_cold, 7.5 mV sigma of pre-trim offset over R_eff (3 sigma 22 mV),
+       against the plan's 20 mV pre-trim budget and a span of 33.7 mV.
+     - None yet: the offset after trim is met on the 8 samples (1.38 mV at
+       most) and the 48-sample model run will show the tail.
+     - row offset_trim; row offset_trim_model (pending)
 
 Load, unit current and step at every corner and crossing
 --------------------------------------------------------
@@ -508,3 +574,7 @@ across the IF pair gives 0.91 pA/rtHz into 2 x 8 kohm in parallel with
 20 kohm, 8.1 nV/rtHz at the output by hand, against 7.6 nV/rtHz from .noise.
 The pair dominates the input-referred noise, so ff_hot, where the gain is
 lowest (11.0 dB), is the worst corner at 14.6 nV/rtHz against 15.
+
+The same check on the repaired circuit: the 20 kohm gives 0.91 pA/rtHz into
+twice R_eff (9.66 kohm at tt, operating bench), 8.8 nV/rtHz at the output by
+hand, against 8.66 nV/rtHz from .noise (noise_parts at tt, doc/operating.txt).

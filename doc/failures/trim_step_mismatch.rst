@@ -14,5 +14,5 @@ with the fixed 10 kohm of the IF load, and the load PMOS, then in triode at
 Fix: the unit current is 44% a threshold-difference current over res_high_po
 and 56% a fixed copy of IREF, in the ratio of 1/R_L to 1/10 kohm, and the load
 PMOS stays saturated at 1.62 V. The step over every corner and crossing is
-1.04 to 1.22 mV without mismatch, the largest with mismatch 1.378 mV and the
+1.06 to 1.24 mV without mismatch, the largest with mismatch 1.378 mV and the
 smallest span 32.5 mV (trim bench, rows trim_lsb and trim_range).

@@ -249,7 +249,7 @@ Figures quoted here come from the runs named beside them.
        50.8 deg (the reviewer's copy with 5.8 pF); the IREF range is for the
        datasheet's operating ranges.
      - row replica_phase_margin at four corners; replica at the six crossings
-       (commit d01b7e0, ``signoff sim crossings/arclo_crossings.toml replica``)
+       (make crossings, doc/crossings.csv)
    * - R4-2
      - moderate
      - The replica copies the core only for nominal devices. With mismatch
@@ -408,8 +408,7 @@ Crossings
 Each block's shortest bench ran once at the six crossings of
 crossings/arclo_crossings.toml with ``make crossings`` (tools/crossings.py, one
 ``signoff sim crossings/arclo_crossings.toml BENCH --corner CROSSING`` a run,
-the command of each run in doc/crossings.csv) on commit 3343843, whose
-uncommitted changes then were documents and device comments only. The core is
+the command of each run in doc/crossings.csv) on commit eeb6822. The core is
 the extracted one; trim ran at the crossing's own supply without mismatch, comp
 with 4 mismatch samples. All 42 runs gave their figures, and every figure below
 meets the limit of its row at the locked corners (labelled by reading each
@@ -430,12 +429,12 @@ ff_hot_res_high (1.98 V) is only indicative.
      - fs 1.8 V 27 C
    * - replica: pm_deg (deg)
      - >= 60
-     - 96.24 met
-     - 65.33 met
-     - 80.72 met
-     - 98.25 met
-     - 92.72 met
-     - 82.64 met
+     - 99.86 met
+     - 67.18 met
+     - 85.86 met
+     - 103.5 met
+     - 98.23 met
+     - 87.47 met
    * - replica: cm_error_mv (mV)
      - within +-10
      - 0.7346 met
@@ -462,12 +461,12 @@ ff_hot_res_high (1.98 V) is only indicative.
      - 0.5948 met
    * - startup: settle_ns (ns)
      - <= 1000
-     - 632.3 met
-     - 316.3 met
-     - 340.3 met
-     - 627.2 met
-     - 462.6 met
-     - 472.8 met
+     - 607.3 met
+     - 303.8 met
+     - 357.2 met
+     - 609.6 met
+     - 447.6 met
+     - 417.1 met
    * - startup: cm_v (V)
      - 0.95 to 1.15
      - 1.065 met
@@ -502,12 +501,12 @@ ff_hot_res_high (1.98 V) is only indicative.
      - 27.11 met
    * - idd: idd_ma (mA)
      - <= 1.0
+     - 0.4826 met
+     - 0.4879 met
      - 0.4824 met
-     - 0.4876 met
-     - 0.4822 met
-     - 0.4886 met
-     - 0.4834 met
-     - 0.4854 met
+     - 0.4888 met
+     - 0.4835 met
+     - 0.4858 met
    * - comp: offset_mv sigma (mV)
      - <= 2
      - 0.594 met
@@ -560,7 +559,7 @@ tt / ss_cold / ff_hot.
      - trim: range_mv at 1.62 V, largest lsb_mv over 1.62 to 1.98 V
      - 38.7, 1.36 / 38.5, 1.32 / 39.1, 1.40
    * - DR-8
-     - replica: pm_deg
+     - replica: pm_deg (voltage injection alone, which reads too high: R4-1)
      - 76.9 / 83.8 / 84.3
    * - DR-9, DR-3
      - noise: vn_nv, with vn_pair_nv, vn_load_pmos_nv, vn_load_poly_nv, vn_if_load_nv, vn_tail_nv at tt

@@ -1,7 +1,4 @@
 ARCLO IF bandwidth
-* Quad held, coupling capacitors shorted: the pair's gates are driven through
-* 50 ohm from sources that sit at the gate bias VG. The post finds the -3 dB
-* point of the IF difference against its value at 100 kHz.
 .include ../top/arclo_cshort.spice
 .param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
@@ -15,17 +12,39 @@ RC5 c5_s c5 50
 RC0 c0_s c0 50
 REN en_s en 50
 
-* RF drive at VG instead of the environment's 0.9 V
-EGP gp 0 vg 0 1
-EGN gn 0 vg 0 1
-VACP gp rfp_g DC 0 AC 0.5
-VACN gn rfn_g DC 0 AC -0.5
+* RF drive through 50 ohm, its DC level set to VG by the control block
+VACP rfp_g 0 DC 0.9 AC 0.5
+VACN rfn_g 0 DC 0.9 AC -0.5
 RGP rfp_g rfpin 50
 RGN rfn_g rfnin 50
 
 XDUT vdd 0 rfpin rfnin lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 vg arclo_cshort
 
 .control
+* set the drive to VG
+* VG moves with the corner and, through the 20 kohm feeds, with the drive itself. A controlled
+* source copying VG would be an ideal amplifier between blocks, so the independent sources are
+* set by a secant step from two operating points, as in the core's own bench.
+op
+let start = @vacp[dc]
+let first = v(vg)
+set start = $&start
+set first = $&first
+alter vacp dc = $first
+alter vacn dc = $first
+op
+let second = v(vg)
+let drive = second
+if abs($first - $start) gt 1e-6
+  let drive = $first + (second - $first) / (1 - (second - $first) / ($first - $start))
+end
+alter vacp dc = $&drive
+alter vacn dc = $&drive
+op
+let drive_error_uv = 1e6 * abs(v(rfpin) - v(vg))
+echo "drive_error_uv = $&drive_error_uv"
+
+* find the IF pole, quad held
 ac dec 40 10k 2G
 let ifd = v(ifp) - v(ifn)
 wrdata ifbw.txt ifd

@@ -12,11 +12,12 @@ RC5 c5_s c5 50
 RC0 c0_s c0 50
 REN en_s en 50
 
-* RF drive at VG
-EGP gp 0 vg 0 1
-EGN gn 0 vg 0 1
-RGP gp rfpin 50
-RGN gn rfnin 50
+* RF pins: a 50 ohm source behind 2 pF a side, as the coupling capacitors of the block
+* The gate feeds bias the pins at VG, so no source needs to copy VG.
+RGP rfpin gp 50
+RGN rfnin gn 50
+CGP gp 0 2p
+CGN gn 0 2p
 
 XDUT vdd 0 rfpin rfnin lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 vg arclo_cshort
 

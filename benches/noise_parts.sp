@@ -5,16 +5,14 @@ ARCLO noise parts at the output
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
 .include environment.inc
 
-* noise copy: quad held, code 32, comparator idle, gates driven through 50 ohm at VG
+* noise copy: quad held, code 32, comparator idle, gates driven through 50 ohm at VG (set below)
 IREFN vdd nref 50u
 VNLP nlop_s 0 1.4
 VNLN nlon_s 0 0.6
 RNLP nlop_s nlop 50
 RNLN nlon_s nlon 50
-ENGP ngp 0 nvg 0 1
-ENGN ngn 0 nvg 0 1
-VNAC ngp nrfp_g DC 0 AC 0.5
-VNACN ngn nrfn_g DC 0 AC -0.5
+VNAC nrfp_g 0 DC 0.9 AC 0.5
+VNACN nrfn_g 0 DC 0.9 AC -0.5
 RNGP nrfp_g nrfp 50
 RNGN nrfn_g nrfn 50
 VNC5 nc5_s 0 {vdd}
@@ -29,10 +27,32 @@ CNFN nifn 0 1p
 RNIF nifp nifn 20k
 
 .control
+* set the noise copy's drive to its VG
+* A controlled source copying VG would be an ideal amplifier between blocks, so the independent
+* sources are set by a secant step from two operating points, as in the core's own bench.
+op
+let start = @vnac[dc]
+let first = v(nvg)
+set start = $&start
+set first = $&first
+alter vnac dc = $first
+alter vnacn dc = $first
+op
+let second = v(nvg)
+let drive = second
+if abs($first - $start) gt 1e-6
+  let drive = $first + (second - $first) / (1 - (second - $first) / ($first - $start))
+end
+alter vnac dc = $&drive
+alter vnacn dc = $&drive
+op
+let drive_error_uv = 1e6 * abs(v(nrfp) - v(nvg))
+echo "drive_error_uv = $&drive_error_uv"
+
 noise v(nifp,nifn) VNAC lin 2 5meg 5.001meg 1
 
 * parts of the output noise at 5 MHz, V/rtHz; device names are the schematic's, so run with --schematic
-setplot noise1
+setplot previous
 let vout = onoise_spectrum[0]
 echo "noise_out = $&vout"
 let part = sqrt(onoise.m.xnz.xcore.xpp1.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp1.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp1.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp1.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp2.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp2.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp2.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp2.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp3.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp3.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp3.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp3.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp4.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp4.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp4.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpp4.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn1.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn1.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn1.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn1.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn2.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn2.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn2.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn2.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn3.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn3.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn3.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn3.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn4.x1.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn4.x2.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn4.x3.msky130_fd_pr__nfet_01v8_lvt[0]^2 + onoise.m.xnz.xcore.xpn4.x4.msky130_fd_pr__nfet_01v8_lvt[0]^2)

@@ -4,14 +4,14 @@
 
 * reference diode
 * 8 fingers of 3/1 um, 6.25 uA each, one instance a finger as in the tails: gm/ID 12 to 14
-Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref7 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-Xref8 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
+Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref7 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+Xref8 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
 
 * tail bias filter
 Xfilter IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ VBN carries no DC current: isolates the tail gates only
@@ -40,29 +40,29 @@ Cvbp VBP VSS 10f
 * 92 separate copies of the DAC unit carry 11.2 uA, 0.122 uA a unit. One wide multi-finger device
 * would not do: the kit scales its corner threshold shift by 1/W, which moved the mirror ratio by
 * 7% at ss_cold.
-Xmaster1 VDD VBP arclo_bias_master4
-Xmaster2 VDD VBP arclo_bias_master4
-Xmaster3 VDD VBP arclo_bias_master4
-Xmaster4 VDD VBP arclo_bias_master4
-Xmaster5 VDD VBP arclo_bias_master4
-Xmaster6 VDD VBP arclo_bias_master4
-Xmaster7 VDD VBP arclo_bias_master4
-Xmaster8 VDD VBP arclo_bias_master4
-Xmaster9 VDD VBP arclo_bias_master4
-Xmaster10 VDD VBP arclo_bias_master4
-Xmaster11 VDD VBP arclo_bias_master4
-Xmaster12 VDD VBP arclo_bias_master4
-Xmaster13 VDD VBP arclo_bias_master4
-Xmaster14 VDD VBP arclo_bias_master4
-Xmaster15 VDD VBP arclo_bias_master4
-Xmaster16 VDD VBP arclo_bias_master4
-Xmaster17 VDD VBP arclo_bias_master4
-Xmaster18 VDD VBP arclo_bias_master4
-Xmaster19 VDD VBP arclo_bias_master4
-Xmaster20 VDD VBP arclo_bias_master4
-Xmaster21 VDD VBP arclo_bias_master4
-Xmaster22 VDD VBP arclo_bias_master4
-Xmaster23 VDD VBP arclo_bias_master4
+Xmaster1 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster2 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster3 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster4 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster5 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster6 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster7 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster8 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster9 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster10 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster11 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster12 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster13 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster14 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster15 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster16 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster17 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster18 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster19 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster20 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster21 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster22 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster23 VDD VBP arclo_bias_master4 $ four DAC units
 
 .ends arclo_bias
 

@@ -9,76 +9,76 @@ XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: pole at 3 MHz with th
 * replica branch: a quarter of one core branch, finger for finger as in the core
 * 7 of the tails' 56 fingers over two tails, 4 of the 16 pair fingers, 2 fingers of each quad device
 * on the LO itself, so its pair sees the core's average drain voltage
-XBT1 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT2 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT3 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT4 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT5 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT6 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBT7 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525
-XBP1 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
-XBP2 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
-XBP3 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
-XBP4 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826
-XBQP1 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
-XBQP2 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
-XBQN1 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
-XBQN2 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11
+XBT1 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT2 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT3 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT4 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT5 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT6 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBT7 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
+XBP1 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
+XBP2 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
+XBP3 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
+XBP4 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
+XBQP1 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LOP: 2 of XQ1's 8
+XBQP2 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LOP: 2 of XQ1's 8
+XBQN1 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LON: 2 of XQ2's 8
+XBQN2 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LON: 2 of XQ2's 8
 XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of the core's eight load units
 XBR1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ four core load resistors in series
-XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=46
-XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=46
-XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46
+XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
+XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
+XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
 
 * DAC common-mode share
 * 8 DAC units, a quarter of the 31.5 units that the DAC puts on each IF side
-XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
 
 * level shift
 * The loop holds the replica node 50 mV above the LO common mode. The shift's current is 17 DAC
 * units mirrored into the sink, and 17 more units return it to the replica node, so the replica
 * sees no net current whatever the unit current is.
-XR1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR9 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR10 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR11 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR12 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR13 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR14 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR15 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR16 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XR17 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS1 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS2 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS3 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS4 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS5 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS6 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS7 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS8 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS9 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS10 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS11 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS12 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS13 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS14 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS15 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS16 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XS17 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XR1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR9 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR10 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR11 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR12 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR13 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR14 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR15 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR16 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XR17 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
+XS1 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS2 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS3 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS4 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS5 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS6 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS7 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS8 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS9 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS10 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS11 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS12 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS13 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS14 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS15 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS16 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
+XS17 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
 XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA diode; L 2 against CLM
 XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSD
 XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: 51 mV at 17 units
@@ -96,7 +96,7 @@ XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.
 
 * Miller compensation
 XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 67 deg or more over corners and crossings (double injection)
-XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 k nulling resistor: its zero sits near the unity gain
+XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 k nulling resistor: 5 um gave 31 deg at ff_hot
 
 * estimated wire loads
 CWR rnode VSS 10f

@@ -2,7 +2,7 @@
 .subckt arclo_rfin RFP RFN RFGP RFGN VG VSS
 
 * coupling
-XCP RFGP RFP sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, about 14 times the pair's gate; met3 plate on the pin
+XCP RFGP RFP sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF against the pair's 16 um^2 gate; met3 plate on the pin
 XCN RFGN RFN sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ as XCP
 
 * gate feeds
@@ -11,6 +11,6 @@ XRBN VG RFGN VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ as XRBP
 
 * gate bias string
 XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one pair finger at 10 uA, the pair's 10.1 uA a finger
-XVGR vgs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7 $ 0.22 V below the pair's source: the tails' V_DS
+XVGR vgs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.7 $ about 0.23 V below the pair's source: the tails' V_DS
 CVG VG VSS 20f
 .ends arclo_rfin

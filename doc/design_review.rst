@@ -532,6 +532,43 @@ ff_hot_res_high (1.98 V) is only indicative.
      - 10.25 met
      - 10.68 met
 
+Runs outside CI
+---------------
+
+Besides the crossings and the operating points above, these runs chose sizes or
+settings and were made once, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - command (from the project root, or on signoff's generated deck)
+     - figures
+   * - pair 16 against 12 fingers (schematic, 25 fF estimated on dp and dn)
+     - ``signoff sim signoff/arclo.toml noise --corner ff_hot`` on a copy of
+       cells/ with each pair size
+     - 13.97 (12 fingers) against 12.72 nV/rtHz (16 fingers); gain 13.39
+       against 14.19 dB
+   * - load unit width 2.5 against 5 um (before the unit current's blend)
+     - ``signoff sim signoff/arclo.toml trim --corner C --samples 0 --at
+       vdd=1.62,1.98`` at the four corners on each copy
+     - 2 I_u R_eff spread over corners and supplies 1.28 (2.5 um) against
+       1.13 (5 um)
+   * - Miller capacitor and nulling resistor
+     - ``signoff sim signoff/arclo.toml replica --corner C`` on copies with
+       MIM 31 to 54 um and res_high_po 5 to 15 um
+     - 5.8 pF with 6.5 kohm chosen (R4-1); 5 um gave 31 deg at ff_hot
+   * - cal step limit 30 against 20 ps
+     - ``signoff sim`` of the cal bench at tt, nominal devices, with each step
+       limit
+     - offset 0.50225 against 0.50219 mV, cal_ns 265.31 both
+   * - cal and gain at reltol 1e-3 against 1e-4
+     - ``ngspice -b run.sp`` on copies of the CI decks of commit d01b7e0 (cal at tt
+       sample 1, gain at ff_hot) with each reltol
+     - cal offset 0.2527 against 0.2549 mV, cal_ns 265.315 against 265.312,
+       939 against 381 CPU-s; gain 13.5065 against 13.5063 dB, 465 against
+       277 CPU-s
+
 Figures of the first circuit
 ----------------------------
 

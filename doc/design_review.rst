@@ -306,7 +306,7 @@ DAC unit current, the step 2 I_u R_eff without mismatch, the IF time constant
 and the tails' V_DS - V_dsat. It was printed by ``make operating``
 (design/arclo_operating.toml, benches/operating.sp, with ``--schematic`` since
 it reads device currents) on commit 58e6fad, at each corner's own supply, and
-is recorded in doc/operating.txt.
+is recorded in doc/operating.txt (rerun at 048aa08, where the kick and noise-part benches lost their controlled sources; the table figures did not move).
 
 .. list-table::
    :header-rows: 1

@@ -1,12 +1,14 @@
 * ARCLO bench environment
+* The operating-range targets sweep lo_cm, lo_amp, iref and clk_period with signoff's --at.
+.param lo_cm=1.0 lo_amp=0.4 iref=50u clk_period=20n
 
 * supply and reference
 VDD vdd 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
-IREF vdd iref 50u
+IREF vdd iref {iref}
 
 * LO: antiphase sines around 1.0 V, 0.4 V peak a side, 50 ohm a side
-VLOP lop_s 0 DC {1.0+0.4*lo_held} SIN({1.0+0.4*lo_held} {0.4*(1-lo_held)} 2.4G 0 0 0)
-VLON lon_s 0 DC {1.0-0.4*lo_held} SIN({1.0-0.4*lo_held} {0.4*(1-lo_held)} 2.4G 0 0 180)
+VLOP lop_s 0 DC {lo_cm+lo_amp*lo_held} SIN({lo_cm+lo_amp*lo_held} {lo_amp*(1-lo_held)} 2.4G 0 0 0)
+VLON lon_s 0 DC {lo_cm-lo_amp*lo_held} SIN({lo_cm-lo_amp*lo_held} {lo_amp*(1-lo_held)} 2.4G 0 0 180)
 RLOP lop_s lop 50
 RLON lon_s lon 50
 
@@ -17,7 +19,7 @@ RRFP rfp_s rfp 50
 RRFN rfn_s rfn 50
 
 * calibration clock: 50 MHz, 100 ps edges, 50 ohm
-VCLK clk_s 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
+VCLK clk_s 0 PULSE(0 {vdd} 5n 100p 100p {clk_period/2-100p} {clk_period})
 RCLK clk_s clk 50
 
 * controls: reset released at t_release, LOAD static, CODE_IN static after 10 ns

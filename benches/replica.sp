@@ -1,8 +1,9 @@
 ARCLO replica loop gain
+.param lo_cm=1.0 lo_amp=0.4 iref=50u
 VDD vdd 0 {vdd}
-IREF vdd iref 50u
-VLOP lop_s 0 1.4
-VLON lon_s 0 0.6
+IREF vdd iref {iref}
+VLOP lop_s 0 {lo_cm+lo_amp}
+VLON lon_s 0 {lo_cm-lo_amp}
 RLOP lop_s lop 50
 RLON lon_s lon 50
 VRFP rfp_s 0 0.9

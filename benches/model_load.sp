@@ -1,0 +1,65 @@
+ARCLO model blocks: input coupling, trim step, IF load and offset
+.include header.spice
+.include cells.spice
+.include ../top/arclo_analog.spice
+.param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
+.param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0 if_test=0
+.include environment.inc
+
+* code 32 and the comparator idle
+VC5 c5_s 0 {vdd}
+VC0 c0_s 0 0
+VEN en_s 0 0
+RC5 c5_s c5 50
+RC0 c0_s c0 50
+REN en_s en 50
+
+* test current into IFP and out of IFN, off for the coupling run
+IINJ ifn ifp DC 0 AC 0 SIN(0 {if_test} 40meg 0 0 0)
+
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 comp arclo_analog
+
+.control
+* IF levels at codes 32 and 31: the DAC's unit current and the offset between them
+op
+let common = (v(ifp) + v(ifn)) / 2
+let difference = v(ifp) - v(ifn)
+echo "if_common_v = $&common"
+echo "if_code32_v = $&difference"
+alter vc5 dc = 0
+alter vc0 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code31_v = $&difference"
+alter vc5 dc = {vdd}
+alter vc0 dc = 0
+
+* coupling from the RF pins to the pair's gates
+alter @vrfp[acmag] = 0.5
+alter @vrfn[acmag] = 0.5
+alter @vrfn[acphase] = 180
+ac lin 1 2.41G 2.41G
+let ratio = mag((v(xdut.rfgp) - v(xdut.rfgn)) / (v(rfp) - v(rfn)))
+echo "coupling_ratio = $&ratio"
+
+* resistance at DC with the quad held, bench load included
+alter @vrfp[acmag] = 0
+alter @vrfn[acmag] = 0
+alter @iinj[acmag] = 1
+ac lin 1 100k 100k
+let resistance = real(v(ifp) - v(ifn))
+echo "if_held_ohm = $&resistance"
+
+* IF load and offset with the LO running: a 40 MHz test current, 2 uA peak
+* At each LO crossing both devices of a quad pair conduct and join IFP to IFN, so the IF
+* resistance with the LO running is 25% below the held value: the load is taken here. The mean
+* over whole periods of the test current is the offset at code 32.
+alterparam lo_held=0
+alterparam if_test=2u
+reset
+save v(ifp) v(ifn)
+tran 10p 45n 0 10p
+let difference = v(ifp) - v(ifn)
+wrdata load.txt difference
+.endc
+.end

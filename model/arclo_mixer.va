@@ -1,0 +1,62 @@
+// ARCLO mixer behavioural model
+
+`include "disciplines.vams"
+
+module arclo_mixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d5, d4, d3, d2, d1, d0, comp);
+    inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d5, d4, d3, d2, d1, d0, comp;
+    electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d5, d4, d3, d2, d1, d0, comp;
+
+    // input coupling and transconductor
+    parameter real a_in = 0.9 from (0:inf);        // pair gate over RF pin voltage, differential, at 2.41 GHz
+    parameter real gm1 = 4e-3 from (0:inf);        // d(I_p - I_n)/dv at the gates, DC
+    parameter real gm3 = -0.05;                    // third-order term of I_p - I_n, A/V^3
+    parameter real k_rf = 0.9 from (0:inf);        // transconductance at 2.41 GHz over DC, quad held
+
+    // switching quad
+    parameter real v_sw = 0.1 from (0:inf);        // LO voltage that sets the tanh switching edge
+
+    // load, IF pole and common mode
+    parameter real r_out = 8e3 from (0:inf);       // differential resistance of the IF nodes
+    parameter real c_out = 0.2e-12 from (0:inf);   // differential capacitance of the IF nodes
+    parameter real vcm = 1.05;                     // IF common mode
+
+    // offset and trim DAC
+    parameter real i_os = 0;                       // I_p - I_n offset current, before trim
+    parameter real i_unit = 0.12e-6 from [0:inf);  // unit current of the trim DAC
+
+    // comparator
+    parameter real vos_comp = 0;                   // input-referred offset
+    parameter real v_res = 50e-6 from (0:inf);     // input that swings the output by 76%
+    parameter real v_logic = 20e-3 from (0:inf);   // width of a code input's threshold
+
+    real v_gate, i_gm, s_lo, supply, code, i_dac, i_total;
+
+    analog begin
+        // transconductor with its cubic term
+        v_gate = a_in * V(rfp, rfn);
+        i_gm = k_rf * (gm1 * v_gate + gm3 * v_gate * v_gate * v_gate);
+
+        // smooth switching by the LO
+        s_lo = tanh(V(lop, lon) / v_sw);
+
+        // trim DAC: a high bit steers its weight into IFN
+        supply = V(vdd, vss);
+        code = 32 * 0.5 * (1 + tanh((V(d5, vss) - 0.5 * supply) / v_logic))
+             + 16 * 0.5 * (1 + tanh((V(d4, vss) - 0.5 * supply) / v_logic))
+             + 8 * 0.5 * (1 + tanh((V(d3, vss) - 0.5 * supply) / v_logic))
+             + 4 * 0.5 * (1 + tanh((V(d2, vss) - 0.5 * supply) / v_logic))
+             + 2 * 0.5 * (1 + tanh((V(d1, vss) - 0.5 * supply) / v_logic))
+             + 0.5 * (1 + tanh((V(d0, vss) - 0.5 * supply) / v_logic));
+        i_dac = i_unit * (63 - 2 * code);
+
+        // current into IFP less current into IFN
+        i_total = i_gm * s_lo + i_os + i_dac;
+
+        // load and IF pole, each side to the common mode
+        I(ifp, vss) <+ (V(ifp, vss) - vcm) / (0.5 * r_out) + 2 * c_out * ddt(V(ifp, vss)) - 0.5 * i_total;
+        I(ifn, vss) <+ (V(ifn, vss) - vcm) / (0.5 * r_out) + 2 * c_out * ddt(V(ifn, vss)) + 0.5 * i_total;
+
+        // comparator: high when IFP is above IFN by more than its offset
+        V(comp, vss) <+ 0.5 * supply * (1 + tanh((V(ifp, ifn) - vos_comp) / v_res));
+    end
+endmodule

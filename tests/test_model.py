@@ -1,0 +1,181 @@
+"""Model bench measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# transconductor fit
+
+def sweep(gm1, gm3, sign=1.0, offset=0.0):
+    gate = np.linspace(-0.2, 0.2, 41)
+    return gate, sign * (gm1 * gate + gm3 * gate ** 3) + offset
+
+
+def test_fit_transconductor_known_cubic():
+    gm1, gm3 = model.fit_transconductor(*sweep(3e-3, -0.06))
+    assert gm1 == pytest.approx(3e-3, rel=1e-6)
+    assert gm3 == pytest.approx(-0.06, rel=1e-6)
+
+
+def test_fit_transconductor_inverting_pair_keeps_compression_negative():
+    gm1, gm3 = model.fit_transconductor(*sweep(3e-3, -0.06, sign=-1.0, offset=2e-6))
+    assert gm1 == pytest.approx(3e-3, rel=1e-6)
+    assert gm3 == pytest.approx(-0.06, rel=1e-6)
+
+
+def test_fit_transconductor_expansion_stays_positive():
+    gm1, gm3 = model.fit_transconductor(*sweep(2e-3, 0.03))
+    assert gm3 == pytest.approx(0.03, rel=1e-6)
+
+
+def test_fit_transconductor_rejects_short_sweep():
+    gate = np.linspace(0, 0.2, 21)
+    with pytest.raises(MeasureError):
+        model.fit_transconductor(gate, 3e-3 * gate)
+    with pytest.raises(MeasureError):
+        model.fit_transconductor(np.linspace(-0.2, 0.2, 41), np.zeros(40))
+
+
+# IF load from a test current
+
+def rc_response(resistance, capacitance, amplitude=2e-6, frequency=40e6, mean=1.5e-3):
+    """V(IFP) - V(IFN) of a parallel RC with the bench load, driven by amplitude sin(w t)."""
+    t = np.linspace(0, 45e-9, 4501)
+    omega = 2 * math.pi * frequency
+    admittance = 1 / resistance + 1 / model.BENCH_RESISTANCE + 1j * omega * (capacitance + model.BENCH_CAPACITANCE)
+    phasor = -1j * amplitude / admittance
+    return t, mean + np.real(phasor * np.exp(1j * omega * t))
+
+
+def test_load_from_injection_known_rc():
+    t, v = rc_response(12.4e3, 0.1e-12)
+    resistance, capacitance, mean = model.load_from_injection(t, v, 2e-6, 40e6, 20e-9, 45e-9)
+    assert resistance == pytest.approx(12.4e3, rel=1e-3)
+    assert capacitance == pytest.approx(0.1e-12, rel=1e-2)
+    assert mean == pytest.approx(1.5e-3, abs=1e-7)
+
+
+def test_load_from_injection_catches_reversed_current():
+    t, v = rc_response(12.4e3, 0.1e-12)
+    with pytest.raises(MeasureError):
+        model.load_from_injection(t, -v, 2e-6, 40e6, 20e-9, 45e-9)
+
+
+def test_load_from_injection_catches_wrong_amplitude():
+    t, v = rc_response(12.4e3, 0.1e-12)
+    resistance, _, _ = model.load_from_injection(t, v, 4e-6, 40e6, 20e-9, 45e-9)
+    assert resistance != pytest.approx(12.4e3, rel=0.2)
+
+
+def test_load_from_injection_rejects_partial_period_and_short_record():
+    t, v = rc_response(12.4e3, 0.1e-12)
+    with pytest.raises(MeasureError):
+        model.load_from_injection(t, v, 2e-6, 40e6, 20e-9, 43e-9)
+    with pytest.raises(MeasureError):
+        model.load_from_injection(t[:3000], v[:3000], 2e-6, 40e6, 20e-9, 45e-9)
+
+
+# switching
+
+def test_tanh_fundamental_limits():
+    assert model.tanh_fundamental(0.8, 1e-4) == pytest.approx(1.0, abs=1e-3)
+    # far from saturation tanh(x) ~ x: fundamental A / edge against 4/pi
+    assert model.tanh_fundamental(0.8, 80.0) == pytest.approx((0.8 / 80.0) / (4 / math.pi), rel=1e-3)
+
+
+def test_switching_edge_round_trip():
+    for efficiency in (0.5, 0.9, 0.99):
+        edge = model.switching_edge(efficiency)
+        assert model.tanh_fundamental(model.LO_PEAK, edge) == pytest.approx(efficiency, abs=1e-6)
+    assert model.switching_edge(0.9) > model.switching_edge(0.95)
+
+
+def test_switching_edge_rejects_efficiency_outside_range():
+    for efficiency in (0.0, 1.0, 1.2, -0.3):
+        with pytest.raises(MeasureError):
+            model.switching_edge(efficiency)
+
+
+# intercept
+
+def cubic_levels(iip3_dbm, levels=(-35.0, -25.0)):
+    """Fundamental and IM3 of a pure cubic: IM3 rises 3 dB a dB and meets the fundamental at the intercept."""
+    fundamentals = [level + 20.0 for level in levels]
+    products = [f - 2 * (iip3_dbm - level) for f, level in zip(fundamentals, levels)]
+    return list(levels), fundamentals, products
+
+
+def test_intercept_known_cubic():
+    iip3, slope = model.intercept(*cubic_levels(-5.0))
+    assert iip3 == pytest.approx(-5.0, abs=1e-9)
+    assert slope == pytest.approx(3.0)
+
+
+def test_intercept_levels_in_either_order():
+    levels, fundamentals, products = cubic_levels(-2.5)
+    iip3, _ = model.intercept(levels[::-1], fundamentals[::-1], products[::-1])
+    assert iip3 == pytest.approx(-2.5, abs=1e-9)
+
+
+def test_intercept_rejects_swapped_products_and_off_slope():
+    levels, fundamentals, products = cubic_levels(-5.0)
+    with pytest.raises(MeasureError):
+        model.intercept(levels, fundamentals, products[::-1])
+    with pytest.raises(MeasureError):
+        model.intercept(levels, fundamentals, [products[0], products[0] + 20.0])
+    with pytest.raises(MeasureError):
+        model.intercept(levels, [fundamentals[0], fundamentals[0] + 5.0], products)
+    with pytest.raises(MeasureError):
+        model.intercept(levels[:1], fundamentals[:1], products[:1])
+
+
+def test_tone_dbm_into_100_ohm():
+    # 0.3162 V peak into 100 ohm is 0.5 mW
+    assert model.tone_dbm(math.sqrt(0.1)) == pytest.approx(10 * math.log10(0.5), abs=1e-9)
+    with pytest.raises(MeasureError):
+        model.tone_dbm(0.0)
+
+
+def test_gain_error_either_order():
+    assert model.gain_error(15.7, 15.86) == pytest.approx(0.16)
+    assert model.gain_error(15.86, 15.7) == pytest.approx(0.16)
+
+
+# logs and records
+
+def test_pair_points_reads_sweep(tmp_path):
+    log = tmp_path / "pair.log"
+    rows = "\n".join(f"pair_point {-0.2 + 0.01 * k:.4f} {1e-4 * k:.4e}" for k in range(41))
+    log.write_text("Doing analysis\n" + rows + "\nac_gm_low = 0.003\n")
+    gate, current = model.pair_points(log)
+    assert gate[0] == pytest.approx(-0.2) and current[40] == pytest.approx(4e-3)
+
+
+def test_pair_points_rejects_missing_or_garbled(tmp_path):
+    log = tmp_path / "pair.log"
+    log.write_text("\n".join(f"pair_point {k} 1e-4" for k in range(40)))
+    with pytest.raises(MeasureError):
+        model.pair_points(log)
+    log.write_text("\n".join(f"pair_point {k} 1e-4x" for k in range(41)))
+    with pytest.raises(MeasureError):
+        model.pair_points(log)
+
+
+def test_conversion_db_known_tones(tmp_path):
+    t = np.linspace(0, 250e-9, 25001)
+    if_diff = 0.05 * np.sin(2 * math.pi * 10e6 * t)
+    rf_diff = 0.01 * np.sin(2 * math.pi * 2.41e9 * t)
+    rows = np.column_stack([t, if_diff, t, rf_diff])
+    np.savetxt(tmp_path / "gain.txt", rows)
+    assert model.conversion_db(tmp_path, "gain.txt") == pytest.approx(20 * math.log10(5), abs=0.01)
+    (tmp_path / "bad.txt").write_text("0 1 0\n")
+    with pytest.raises(MeasureError):
+        model.conversion_db(tmp_path, "bad.txt")

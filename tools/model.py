@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""ARCLO model bench"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, log_value, read_columns, read_complex, tone_amplitude  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MODEL_SOURCE = ROOT / "model" / "arclo_mixer.va"
+
+# bench conditions the parameters refer to
+LO_PEAK = 0.8             # differential LO peak at the model's pins, 0.4 V a side
+BENCH_RESISTANCE = 20e3   # across the IF pins
+BENCH_CAPACITANCE = 0.5e-12  # differential: 1 pF a side
+F_IF = 10e6
+F_RF = 2.41e9
+F_QUAD_RF = 2.45e9
+F_QUAD_IF = 50e6
+IF_TEST_AMPLITUDE = 2e-6
+IF_TEST_HZ = 40e6
+IF_TEST_WINDOW = (20e-9, 45e-9)
+PAIR_SPAN = 0.1           # largest gate difference in the transconductor fit
+TONE_LEVELS_DBM = (-35.0, -25.0)
+
+
+# measurements
+
+def fit_transconductor(gate, current, span=PAIR_SPAN):
+    """gm1 and gm3 of I = gm1 v + gm3 v^3 + c5 v^5, fitted over |v| <= span, signed so gm1 > 0."""
+    gate = np.asarray(gate, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if gate.shape != current.shape:
+        raise MeasureError("the sweep's gate and current columns differ in length")
+    inside = np.abs(gate) <= span + 1e-9
+    if np.count_nonzero(inside) < 7:
+        raise MeasureError(f"only {np.count_nonzero(inside)} sweep points within {span:g} V: too few for the fit")
+    if gate[inside].max() < 0.9 * span or gate[inside].min() > -0.9 * span:
+        raise MeasureError("the sweep does not reach both ends of the fit span")
+    x = gate[inside]
+    basis = np.column_stack([x, x ** 3, x ** 5, np.ones_like(x), x ** 2])
+    coefficients, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
+    slope, cubic = coefficients[0], coefficients[1]
+    if slope == 0:
+        raise MeasureError("the transconductor has no slope")
+    sign = math.copysign(1.0, slope)
+    return sign * slope, sign * cubic
+
+
+def load_from_injection(t, difference, amplitude, frequency, start, stop,
+                        bench_resistance=BENCH_RESISTANCE, bench_capacitance=BENCH_CAPACITANCE):
+    """IF resistance and capacitance, bench load taken out, and the mean, from a sine test current.
+
+    The current amplitude * sin(2 pi f t) flows into IFP and out of IFN; difference is V(IFP) - V(IFN).
+    """
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError(f"the window holds {periods:.4f} periods of the test current")
+    if not amplitude > 0:
+        raise MeasureError("the test current has no amplitude")
+    grid = np.linspace(start, stop, 20001)
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the window lies outside the record")
+    values = np.interp(grid, t, difference)
+    weights = np.full(grid.size, 1.0)
+    weights[0] = weights[-1] = 0.5
+    weights /= weights.sum()
+    mean = float(np.sum(weights * values))
+    phasor = 2 * np.sum(weights * values * np.exp(-2j * math.pi * frequency * grid))
+    current = -1j * amplitude
+    admittance = current / phasor - (1 / bench_resistance + 2j * math.pi * frequency * bench_capacitance)
+    if not admittance.real > 0:
+        raise MeasureError("the IF nodes show no positive conductance besides the bench load")
+    if not admittance.imag > 0:
+        raise MeasureError("the IF nodes show no positive capacitance besides the bench load")
+    return 1 / admittance.real, admittance.imag / (2 * math.pi * frequency), mean
+
+
+def tanh_fundamental(amplitude, edge, points=4096):
+    """Fundamental of tanh(amplitude sin(theta) / edge), as a share of a square wave's 4/pi."""
+    theta = (np.arange(points) + 0.5) * 2 * math.pi / points
+    wave = np.tanh(amplitude * np.sin(theta) / edge)
+    return 2 * np.mean(wave * np.sin(theta)) / (4 / math.pi)
+
+
+def switching_edge(efficiency, amplitude=LO_PEAK):
+    """The edge v_sw at which tanh(V_LO / v_sw) switches with the given efficiency."""
+    if not 0 < efficiency < 1:
+        raise MeasureError(f"a switching efficiency of {efficiency:.4f} lies outside (0, 1)")
+    low, high = 1e-6 * amplitude, 100 * amplitude
+    if tanh_fundamental(amplitude, low) < efficiency:
+        raise MeasureError("the switching efficiency is too close to 1 to set an edge")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if tanh_fundamental(amplitude, middle) > efficiency:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def intercept(levels_dbm, fundamental_db, im3_db, tolerance=0.3):
+    """Input intercept from two levels: the mean of P + (F - I) / 2, once IM3 rises 3 dB a dB."""
+    if len(levels_dbm) != 2 or len(fundamental_db) != 2 or len(im3_db) != 2:
+        raise MeasureError("the intercept needs exactly two levels")
+    rise = levels_dbm[1] - levels_dbm[0]
+    if abs(rise) < 3:
+        raise MeasureError("the two levels lie too close together for a slope")
+    slope = (im3_db[1] - im3_db[0]) / rise
+    if abs(slope - 3) > tolerance:
+        raise MeasureError(f"IM3 rises {slope:.2f} dB a dB, not on the 3:1 slope")
+    fundamental_slope = (fundamental_db[1] - fundamental_db[0]) / rise
+    if abs(fundamental_slope - 1) > tolerance / 3:
+        raise MeasureError(f"the fundamental rises {fundamental_slope:.2f} dB a dB: compressed")
+    points = [p + (f - i) / 2 for p, f, i in zip(levels_dbm, fundamental_db, im3_db)]
+    return sum(points) / 2, slope
+
+
+def gain_error(model_db, transistor_db):
+    return abs(model_db - transistor_db)
+
+
+def tone_dbm(amplitude, reference=100.0):
+    """Power of a differential peak amplitude into the reference resistance, in dBm."""
+    if not amplitude > 0:
+        raise MeasureError("no tone at the pins")
+    return 10 * math.log10(amplitude ** 2 / 2 / reference / 1e-3)
+
+
+def conversion_db(folder, name, start=50e-9, stop=250e-9):
+    t, (if_diff, rf_diff) = read_columns(Path(folder, name), 2)
+    rf = tone_amplitude(t, rf_diff, F_RF, start, stop)
+    if not rf > 0:
+        raise MeasureError("no RF tone at the pins")
+    return 20 * math.log10(tone_amplitude(t, if_diff, F_IF, start, stop) / rf)
+
+
+def pair_points(log):
+    """The transconductor sweep's (gate, current) rows from an ngspice log."""
+    rows = re.findall(r"(?m)^pair_point (\S+) (\S+)\s*$", Path(log).read_text(errors="replace"))
+    if len(rows) != 41:
+        raise MeasureError(f"{log}: {len(rows)} sweep points, expected 41")
+    try:
+        return np.array([[float(a), float(b)] for a, b in rows]).T
+    except ValueError:
+        raise MeasureError(f"{log}: a sweep point is not a number") from None
+
+
+# simulations
+
+def prepare(folder, header, netlist, model=True):
+    """Copy the corner's header and cells into the run folder and set up ngspice there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+        if source and Path(source).resolve() != (folder / name).resolve():
+            shutil.copyfile(source, folder / name)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+    if model:
+        osdi = folder / "arclo_mixer.osdi"
+        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], capture_output=True, text=True)
+        if result.returncode != 0 or not osdi.is_file():
+            raise MeasureError(f"openvaf failed on {MODEL_SOURCE.name}: {result.stderr.strip()[:300]}")
+        lines.append(f"osdi {osdi}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder, deck, log_name=None):
+    """Run one deck in the run folder; any ngspice error voids the run."""
+    log = folder / (log_name or (Path(deck).stem + ".log"))
+    print(f"model: running {Path(deck).name}", flush=True)
+    # signoff points ngspice at its own start-up file; this run needs the folder's, with the model
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "no such vector" in line
+           or "Timestep too small" in line or "singular matrix" in line]
+    if result.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit {result.returncode}"
+        raise MeasureError(f"{Path(deck).name} failed: {detail.strip()[:200]}")
+    return log
+
+
+def transconductor_parameters(folder):
+    """Pair and quad parameters from the transconductor sweep and the switching quad."""
+    pair_log = simulate(folder, BENCHES / "model_pair.sp")
+    gate, current = pair_points(pair_log)
+    gm1, gm3 = fit_transconductor(gate, current)
+    gm_low = log_value(pair_log, "ac_gm_low")
+    gm_rf = log_value(pair_log, "ac_gm_rf")
+    if not gm_low > 0:
+        raise MeasureError("the transconductor's .ac shows no gain")
+    drive = log_value(pair_log, "drive_v")
+    clamp_p = log_value(pair_log, "if_free_p_v")
+    clamp_n = log_value(pair_log, "if_free_n_v")
+
+    (folder / "model_bias.inc").write_text(
+        f".param drive={drive:.9g} clamp_p={clamp_p:.9g} clamp_n={clamp_n:.9g}\n")
+    simulate(folder, BENCHES / "model_quad.sp")
+    t, (quad_current, quad_gate) = read_columns(folder / "quad.txt", 2)
+    if_current = tone_amplitude(t, quad_current, F_QUAD_IF, 5e-9, 25e-9)
+    gate_tone = tone_amplitude(t, quad_gate, F_QUAD_RF, 5e-9, 25e-9)
+    if not gate_tone > 0:
+        raise MeasureError("no tone on the pair's gates in the quad run")
+    efficiency = (if_current / gate_tone) / ((2 / math.pi) * gm_rf)
+    return {"gm1": gm1, "gm3": gm3, "k_rf": gm_rf / gm_low, "v_sw": switching_edge(efficiency),
+            "efficiency": efficiency}
+
+
+def load_parameters(folder):
+    """Coupling, trim step, IF load and pre-trim offset with the LO running, from the load run."""
+    load_log = simulate(folder, BENCHES / "model_load.sp")
+    step = log_value(load_log, "if_code31_v") - log_value(load_log, "if_code32_v")
+    if not step > 0:
+        raise MeasureError("the IF difference does not fall from code 31 to code 32")
+    i_unit = step / log_value(load_log, "if_held_ohm")
+    t, (difference,) = read_columns(folder / "load.txt", 1)
+    r_out, c_out, code32 = load_from_injection(t, difference, IF_TEST_AMPLITUDE, IF_TEST_HZ, *IF_TEST_WINDOW)
+    total = 1 / (1 / r_out + 1 / BENCH_RESISTANCE)
+    # the mid point between codes 31 and 32, where the DAC adds no difference current
+    middle = code32 + i_unit * total / 2
+    return {"a_in": log_value(load_log, "coupling_ratio"), "r_out": r_out, "c_out": c_out,
+            "vcm": log_value(load_log, "if_common_v"), "i_os": 2 * middle / total, "i_unit": i_unit,
+            "offset_pre": middle, "lsb": i_unit * total}
+
+
+def block_parameters(folder):
+    """The model's parameters from the transconductor, quad and load block simulations."""
+    return {**transconductor_parameters(folder), **load_parameters(folder)}
+
+
+MODEL_KEYS = ("a_in", "gm1", "gm3", "k_rf", "v_sw", "r_out", "c_out", "vcm", "i_os", "i_unit", "vos_comp")
+
+
+def write_card(folder, parameters, name="arclo_mixer_fit"):
+    values = " ".join(f"{key}={parameters[key]:.9g}" for key in MODEL_KEYS if key in parameters)
+    (folder / "model_card.inc").write_text(f".model {name} arclo_mixer {values}\n")
+
+
+def model_intercept(folder):
+    levels, fundamentals, products = [], [], []
+    for level in TONE_LEVELS_DBM:
+        # each tone at the level, as a differential peak at the pins, half a side
+        peak = math.sqrt(2 * 100 * 1e-3 * 10 ** (level / 10))
+        (folder / "model_level.inc").write_text(f".param tone_amp={peak / 2:.9g}\n")
+        simulate(folder, BENCHES / "model_twotone.sp", f"model_twotone_{level:g}.log")
+        t, (if_diff, rf_diff) = read_columns(folder / "twotone.txt", 2)
+        start, stop = 0.1e-6, 1.1e-6
+        levels.append(tone_dbm(tone_amplitude(t, rf_diff, 2.410e9, start, stop)))
+        fundamentals.append(20 * math.log10(tone_amplitude(t, if_diff, 10e6, start, stop)))
+        products.append(20 * math.log10(tone_amplitude(t, if_diff, 9e6, start, stop)))
+    return intercept(levels, fundamentals, products)
+
+
+def run_model_bench(folder, header, netlist):
+    prepare(folder, header, netlist)
+    parameters = block_parameters(folder)
+    parameters["vos_comp"] = 0.0
+    write_card(folder, parameters)
+    simulate(folder, BENCHES / "model_gain.sp")
+    transistors = conversion_db(folder, "gain.txt")
+    simulate(folder, BENCHES / "model_va_gain.sp")
+    model = conversion_db(folder, "model_gain.txt")
+    iip3, slope = model_intercept(folder)
+    return {
+        "gain_err_db": gain_error(model, transistors),
+        "iip3_dbm": iip3,
+        "cg_model_db": model,
+        "cg_transistors_db": transistors,
+        "im3_slope": slope,
+        "gm1_ms": 1e3 * parameters["gm1"],
+        "gm3_ma_v3": 1e3 * parameters["gm3"],
+        "coupling": parameters["a_in"],
+        "gm_rf_ratio": parameters["k_rf"],
+        "switching": parameters["efficiency"],
+        "r_out_kohm": 1e-3 * parameters["r_out"],
+        "c_out_ff": 1e15 * parameters["c_out"],
+    }
+
+
+def environment_paths():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+    return [Path(os.environ[name]) for name in names]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=["bench"])
+    parser.parse_args(argv)
+    try:
+        folder, header, netlist = environment_paths()
+        figures = run_model_bench(folder, header, netlist)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating
+.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges plots
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -67,6 +67,23 @@ operating: setup all
 	@( echo "# Written by 'make operating' from design/arclo_operating.toml and benches/operating.sp, kick.sp and noise_parts.sp (schematic)."; \
 	   grep -h -E '^(operating|kick|noise_parts) ' build/operating.log build/kick.log build/noise_parts.log ) > doc/operating.txt
 	@cat doc/operating.txt
+
+# operating range of each input on the benches it moves, at the four corners, outside CI;
+# records doc/ranges.txt, failures too
+RANGE_CORNERS := tt,ss_cold,ff_hot,ff_cold
+RANGE_SIM = signoff sim signoff/arclo.toml --corner $(RANGE_CORNERS) --samples 0 -j 4
+ranges: setup all layout
+	mkdir -p build/ranges
+	-$(RANGE_SIM) replica startup --at lo_cm=0.90,0.94,0.97,1.03,1.06,1.10 --out build/ranges/lo_cm > build/ranges/lo_cm.log 2>&1
+	-$(RANGE_SIM) gain --at lo_cm=0.94,1.06 --out build/ranges/lo_cm_gain > build/ranges/lo_cm_gain.log 2>&1
+	-$(RANGE_SIM) replica startup gain --at lo_amp=0.3,0.5 --out build/ranges/lo_amp > build/ranges/lo_amp.log 2>&1
+	-$(RANGE_SIM) replica startup --at iref=40u,45u,55u,60u --out build/ranges/iref > build/ranges/iref.log 2>&1
+	-$(RANGE_SIM) trim gain --at iref=45u,55u --out build/ranges/iref_trim > build/ranges/iref_trim.log 2>&1
+	-$(RANGE_SIM) cal --at clk_period=16n,22n --out build/ranges/clock > build/ranges/clock.log 2>&1
+	@( echo "# Written by 'make ranges' (signoff sim at $(RANGE_CORNERS), nominal devices, extracted core)."; \
+	   for sweep in lo_cm lo_cm_gain lo_amp iref iref_trim clock; do echo "## $$sweep"; \
+	   grep -h -E '^(replica|startup|gain|trim|cal) |^row ' build/ranges/$$sweep.log; done ) > doc/ranges.txt
+	@cat doc/ranges.txt
 
 clean:
 	rm -rf build

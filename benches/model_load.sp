@@ -14,6 +14,11 @@ RC5 c5_s c5 50
 RC0 c0_s c0 50
 REN en_s en 50
 
+* relax the run's tolerance to ngspice's default
+* With a 20 ps step limit as well, the offset moved 11 uV, r_out 0.06% and the step 0.04% at tt,
+* sample 1, in 45% of the CPU time.
+.option reltol=1e-3
+
 * test current into IFP and out of IFN, off for the coupling run
 IINJ ifn ifp DC 0 AC 0 SIN(0 {if_test} 40meg 0 0 0)
 
@@ -53,12 +58,13 @@ echo "if_held_ohm = $&resistance"
 * IF load and offset with the LO running: a 40 MHz test current, 2 uA peak
 * At each LO crossing both devices of a quad pair conduct and join IFP to IFN, so the IF
 * resistance with the LO running is 25% below the held value: the load is taken here. The mean
-* over whole periods of the test current is the offset at code 32.
+* over whole periods of the test current is the offset at code 32. The IF settles from the LO's
+* start within 45 ns: a window of 20 to 45 ns read the offset up to 79 uV and r_out 2% low.
 alterparam lo_held=0
 alterparam if_test=2u
 reset
 save v(ifp) v(ifn)
-tran 10p 45n 0 10p
+tran 10p 70n 0 20p
 let difference = v(ifp) - v(ifn)
 wrdata load.txt difference
 .endc

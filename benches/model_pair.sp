@@ -68,8 +68,8 @@ alter rcln resistance = 1m
 * The drive lives in a shell variable, since each operating point opens a new plot.
 set step = 0
 while $step le 40
-  let high = $drive + (-0.2 + 0.01 * $step) / 2
-  let low = $drive - (-0.2 + 0.01 * $step) / 2
+  let high = $drive + (-0.1 + 0.005 * $step) / 2
+  let low = $drive - (-0.1 + 0.005 * $step) / 2
   alter vacp dc = $&high
   alter vacn dc = $&low
   op
@@ -93,5 +93,25 @@ let gate = v(rfpin) - v(rfnin)
 let current = (i(vclp) - i(vcln)) / gate
 let magnitude = mag(current)
 echo "ac_gm_rf = $&magnitude"
+
+* steer a DC difference current with the LO held at each level
+* The gates stay 20 mV apart while LOP - LON steps from -0.4 to 0.4 V around the LO common mode.
+let high = $drive + 0.01
+let low = $drive - 0.01
+alter vacp dc = $&high
+alter vacn dc = $&low
+set step = 0
+while $step le 40
+  let lo_high = 1.0 + (-0.4 + 0.02 * $step) / 2
+  let lo_low = 1.0 - (-0.4 + 0.02 * $step) / 2
+  alter vlop dc = $&lo_high
+  alter vlon dc = $&lo_low
+  op
+  let lo = v(lop) - v(lon)
+  let current = i(vclp) - i(vcln)
+  echo "quad_point $&lo $&current"
+  let next = $step + 1
+  set step = $&next
+end
 .endc
 .end

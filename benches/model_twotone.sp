@@ -4,8 +4,9 @@ ARCLO model two-tone intermodulation
 .include model_level.inc
 
 * tight tolerance: the products at -35 dBm lie 60 dB under the tones, and reltol 1e-5 put
-* the intercepts at -35, -30 and -25 dBm 4 dB apart where 1e-7 agrees within 0.2 dB
-.option reltol=1e-7
+* the intercepts at -35, -30 and -25 dBm 4 dB apart where 1e-7 agrees within 0.2 dB; the
+* absolute tolerances sit far under the products of a weak pair
+.option reltol=1e-7 vntol=1e-12 abstol=1e-15
 
 * supply, LO and code 32, as the bench environment
 VDD vdd 0 {vdd}

@@ -10,10 +10,10 @@ module arclo_mixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d5, d4, d3, d2, d1, d
     parameter real a_in = 0.9 from (0:inf);        // pair gate over RF pin voltage, differential, at 2.41 GHz
     parameter real gm1 = 4e-3 from (0:inf);        // d(I_p - I_n)/dv at the gates, DC
     parameter real gm3 = -0.05;                    // third-order term of I_p - I_n, A/V^3
-    parameter real k_rf = 0.9 from (0:inf);        // transconductance at 2.41 GHz over DC, quad held
+    parameter real k_rf = 0.9 from (0:inf);        // conversion at 2.4 GHz over the tanh's own, on gm1
 
     // switching quad
-    parameter real v_sw = 0.1 from (0:inf);        // LO voltage that sets the tanh switching edge
+    parameter real v_sw = 0.1 from (0:inf);        // edge of the quad's DC steering, tanh(V_LO / v_sw)
 
     // load, IF pole and common mode
     parameter real r_out = 8e3 from (0:inf);       // differential resistance of the IF nodes

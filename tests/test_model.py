@@ -15,7 +15,7 @@ from measure import MeasureError  # noqa: E402
 # transconductor fit
 
 def sweep(gm1, gm3, sign=1.0, offset=0.0):
-    gate = np.linspace(-0.2, 0.2, 41)
+    gate = np.linspace(-0.1, 0.1, 41)
     return gate, sign * (gm1 * gate + gm3 * gate ** 3) + offset
 
 
@@ -36,12 +36,22 @@ def test_fit_transconductor_expansion_stays_positive():
     assert gm3 == pytest.approx(0.03, rel=1e-6)
 
 
+def test_fit_transconductor_tanh_taylor_terms():
+    gate = np.linspace(-0.1, 0.1, 41)
+    for knee in (0.04, 0.15):
+        gm1, gm3 = model.fit_transconductor(gate, 3e-4 * np.tanh(gate / knee))
+        assert gm1 == pytest.approx(3e-4 / knee, rel=2e-3)
+        assert gm3 == pytest.approx(-3e-4 / (3 * knee ** 3), rel=5e-2)
+
+
 def test_fit_transconductor_rejects_short_sweep():
-    gate = np.linspace(0, 0.2, 21)
+    gate = np.linspace(0, 0.1, 21)
     with pytest.raises(MeasureError):
         model.fit_transconductor(gate, 3e-3 * gate)
     with pytest.raises(MeasureError):
-        model.fit_transconductor(np.linspace(-0.2, 0.2, 41), np.zeros(40))
+        model.fit_transconductor(np.linspace(-0.1, 0.1, 41), np.zeros(40))
+    with pytest.raises(MeasureError):
+        model.fit_transconductor(np.linspace(-0.2, 0.2, 21), 3e-3 * np.linspace(-0.2, 0.2, 21))
 
 
 # IF load from a test current
@@ -91,17 +101,20 @@ def test_tanh_fundamental_limits():
     assert model.tanh_fundamental(0.8, 80.0) == pytest.approx((0.8 / 80.0) / (4 / math.pi), rel=1e-3)
 
 
-def test_switching_edge_round_trip():
-    for efficiency in (0.5, 0.9, 0.99):
-        edge = model.switching_edge(efficiency)
-        assert model.tanh_fundamental(model.LO_PEAK, edge) == pytest.approx(efficiency, abs=1e-6)
-    assert model.switching_edge(0.9) > model.switching_edge(0.95)
+def test_fit_switching_known_edge():
+    lo = np.linspace(-0.4, 0.4, 41)
+    assert model.fit_switching(lo, 6e-5 * np.tanh(lo / 0.07)) == pytest.approx(0.07, rel=1e-2)
+    # an inverted current and an offset leave the edge alone
+    assert model.fit_switching(lo, -6e-5 * np.tanh(lo / 0.035) + 1e-7) == pytest.approx(0.035, rel=1e-2)
 
 
-def test_switching_edge_rejects_efficiency_outside_range():
-    for efficiency in (0.0, 1.0, 1.2, -0.3):
-        with pytest.raises(MeasureError):
-            model.switching_edge(efficiency)
+def test_fit_switching_rejects_one_sided_or_flat_sweeps():
+    with pytest.raises(MeasureError):
+        model.fit_switching(np.linspace(0, 0.4, 41), np.tanh(np.linspace(0, 0.4, 41) / 0.07))
+    with pytest.raises(MeasureError):
+        model.fit_switching(np.linspace(-0.4, 0.4, 41), 1e-3 * np.linspace(-0.4, 0.4, 41))
+    with pytest.raises(MeasureError):
+        model.fit_switching(np.linspace(-0.4, 0.4, 5), np.zeros(5))
 
 
 # intercept

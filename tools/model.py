@@ -28,26 +28,26 @@ F_QUAD_RF = 2.45e9
 F_QUAD_IF = 50e6
 IF_TEST_AMPLITUDE = 2e-6
 IF_TEST_HZ = 40e6
-IF_TEST_WINDOW = (20e-9, 45e-9)
-PAIR_SPAN = 0.1           # largest gate difference in the transconductor fit
+IF_TEST_WINDOW = (45e-9, 70e-9)
+PAIR_SPAN = 0.05          # largest gate difference in the transconductor fit
 TONE_LEVELS_DBM = (-35.0, -25.0)
 
 
 # measurements
 
 def fit_transconductor(gate, current, span=PAIR_SPAN):
-    """gm1 and gm3 of I = gm1 v + gm3 v^3 + c5 v^5, fitted over |v| <= span, signed so gm1 > 0."""
+    """gm1 and gm3 of I = gm1 v + gm3 v^3 + ... + c7 v^7, fitted over |v| <= span, signed so gm1 > 0."""
     gate = np.asarray(gate, dtype=float)
     current = np.asarray(current, dtype=float)
     if gate.shape != current.shape:
         raise MeasureError("the sweep's gate and current columns differ in length")
     inside = np.abs(gate) <= span + 1e-9
-    if np.count_nonzero(inside) < 7:
+    if np.count_nonzero(inside) < 15:
         raise MeasureError(f"only {np.count_nonzero(inside)} sweep points within {span:g} V: too few for the fit")
     if gate[inside].max() < 0.9 * span or gate[inside].min() > -0.9 * span:
         raise MeasureError("the sweep does not reach both ends of the fit span")
     x = gate[inside]
-    basis = np.column_stack([x, x ** 3, x ** 5, np.ones_like(x), x ** 2])
+    basis = np.column_stack([x, x ** 3, x ** 5, x ** 7, np.ones_like(x), x ** 2, x ** 4])
     coefficients, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
     slope, cubic = coefficients[0], coefficients[1]
     if slope == 0:
@@ -92,20 +92,25 @@ def tanh_fundamental(amplitude, edge, points=4096):
     return 2 * np.mean(wave * np.sin(theta)) / (4 / math.pi)
 
 
-def switching_edge(efficiency, amplitude=LO_PEAK):
-    """The edge v_sw at which tanh(V_LO / v_sw) switches with the given efficiency."""
-    if not 0 < efficiency < 1:
-        raise MeasureError(f"a switching efficiency of {efficiency:.4f} lies outside (0, 1)")
-    low, high = 1e-6 * amplitude, 100 * amplitude
-    if tanh_fundamental(amplitude, low) < efficiency:
-        raise MeasureError("the switching efficiency is too close to 1 to set an edge")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if tanh_fundamental(amplitude, middle) > efficiency:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
+def fit_switching(lo, current):
+    """The edge v_sw of I = A tanh(V_LO / v_sw) + c that best fits a DC steering sweep."""
+    lo = np.asarray(lo, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if lo.shape != current.shape or lo.size < 9:
+        raise MeasureError("the steering sweep is too short")
+    if lo.max() < 0.2 or lo.min() > -0.2:
+        raise MeasureError("the steering sweep does not reach both sides of the LO crossing")
+    best = None
+    for edge in np.geomspace(1e-3, 1.0, 3001):
+        basis = np.column_stack([np.tanh(lo / edge), np.ones_like(lo)])
+        coefficients, residual, *_ = np.linalg.lstsq(basis, current, rcond=None)
+        error = float(np.sum((basis @ coefficients - current) ** 2))
+        if best is None or error < best[0]:
+            best = (error, edge, coefficients[0])
+    error, edge, amplitude = best
+    if edge in (1e-3, 1.0) or amplitude == 0:
+        raise MeasureError("the steering sweep fits no tanh edge inside 1 mV to 1 V")
+    return float(edge)
 
 
 def intercept(levels_dbm, fundamental_db, im3_db, tolerance=0.3):
@@ -144,11 +149,11 @@ def conversion_db(folder, name, start=50e-9, stop=250e-9):
     return 20 * math.log10(tone_amplitude(t, if_diff, F_IF, start, stop) / rf)
 
 
-def pair_points(log):
-    """The transconductor sweep's (gate, current) rows from an ngspice log."""
-    rows = re.findall(r"(?m)^pair_point (\S+) (\S+)\s*$", Path(log).read_text(errors="replace"))
+def pair_points(log, tag="pair_point"):
+    """A sweep's (x, current) rows, tagged in an ngspice log."""
+    rows = re.findall(rf"(?m)^{tag} (\S+) (\S+)\s*$", Path(log).read_text(errors="replace"))
     if len(rows) != 41:
-        raise MeasureError(f"{log}: {len(rows)} sweep points, expected 41")
+        raise MeasureError(f"{log}: {len(rows)} {tag} rows, expected 41")
     try:
         return np.array([[float(a), float(b)] for a, b in rows]).T
     except ValueError:
@@ -179,10 +184,12 @@ def simulate(folder, deck, log_name=None):
     print(f"model: running {Path(deck).name}", flush=True)
     # signoff points ngspice at its own start-up file; this run needs the folder's, with the model
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+    # ngspice's notes on stderr can land inside a printed number, so they go to a file of their own
+    errors = log.with_suffix(".err")
+    with open(log, "w") as handle, open(errors, "w") as error_handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=error_handle,
                                 env=environment)
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "no such vector" in line
            or "Timestep too small" in line or "singular matrix" in line]
@@ -213,9 +220,12 @@ def transconductor_parameters(folder):
     gate_tone = tone_amplitude(t, quad_gate, F_QUAD_RF, 5e-9, 25e-9)
     if not gate_tone > 0:
         raise MeasureError("no tone on the pair's gates in the quad run")
-    efficiency = (if_current / gate_tone) / ((2 / math.pi) * gm_rf)
-    return {"gm1": gm1, "gm3": gm3, "k_rf": gm_rf / gm_low, "v_sw": switching_edge(efficiency),
-            "efficiency": efficiency}
+    # conversion at 2.4 GHz against an ideal switch on the DC transconductance
+    conversion = (if_current / gate_tone) / ((2 / math.pi) * gm1)
+    lo, steered = pair_points(pair_log, "quad_point")
+    edge = fit_switching(lo, steered)
+    return {"gm1": gm1, "gm3": gm3, "v_sw": edge, "k_rf": conversion / tanh_fundamental(LO_PEAK, edge),
+            "conversion": conversion, "gm_rf_ratio": gm_rf / gm_low}
 
 
 def load_parameters(folder):
@@ -232,7 +242,7 @@ def load_parameters(folder):
     middle = code32 + i_unit * total / 2
     return {"a_in": log_value(load_log, "coupling_ratio"), "r_out": r_out, "c_out": c_out,
             "vcm": log_value(load_log, "if_common_v"), "i_os": 2 * middle / total, "i_unit": i_unit,
-            "offset_pre": middle, "lsb": i_unit * total}
+            "offset_pre": middle, "lsb": i_unit * total, "lsb_held": step}
 
 
 def block_parameters(folder):
@@ -282,9 +292,12 @@ def run_model_bench(folder, header, netlist):
         "gm1_ms": 1e3 * parameters["gm1"],
         "gm3_ma_v3": 1e3 * parameters["gm3"],
         "coupling": parameters["a_in"],
-        "gm_rf_ratio": parameters["k_rf"],
-        "switching": parameters["efficiency"],
+        "gm_rf_ratio": parameters["gm_rf_ratio"],
+        "switching_edge_mv": 1e3 * parameters["v_sw"],
+        "conversion": parameters["conversion"],
         "r_out_kohm": 1e-3 * parameters["r_out"],
+        "lsb_running_mv": 1e3 * parameters["lsb"],
+        "lsb_held_mv": 1e3 * parameters["lsb_held"],
         "c_out_ff": 1e15 * parameters["c_out"],
     }
 

@@ -85,5 +85,11 @@ ranges: setup all layout
 	   grep -h -E '^(replica|startup|gain|trim|cal) |^row ' build/ranges/$$sweep.log; done ) > doc/ranges.txt
 	@cat doc/ranges.txt
 
+# datasheet plots from the last signoff run of signoff/arclo.toml (model and offset_mc runs),
+# outside CI
+plots: setup all layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) tools/plots.py build/signoff/arclo/spec
+
 clean:
 	rm -rf build

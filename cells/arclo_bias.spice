@@ -37,9 +37,11 @@ Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 
 Cvbp VBP VSS 10f
 
 * trim DAC master
-* 92 separate copies of the DAC unit carry 11.2 uA, 0.122 uA a unit. One wide multi-finger device
-* would not do: the kit scales its corner threshold shift by 1/W, which moved the mirror ratio by
-* 7% at ss_cold.
+* 72 separate copies of the DAC unit carry 11.2 uA, 0.155 uA a unit. With the LO running the quad's
+* crossings bring the IF resistance to 0.74 to 0.83 of its held value, and 92 copies left the span
+* in operation at 1.62 V near 25 mV at ff_hot; 72 place it between the 30 mV span and the 1.5 mV
+* step at every corner. One wide multi-finger device would not do: the kit scales its corner
+* threshold shift by 1/W, which moved the mirror ratio by 7% at ss_cold.
 Xmaster1 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster2 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster3 VDD VBP arclo_bias_master4 $ four DAC units
@@ -58,18 +60,13 @@ Xmaster15 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster16 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster17 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster18 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster19 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster20 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster21 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster22 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster23 VDD VBP arclo_bias_master4 $ four DAC units
 
 .ends arclo_bias
 
 * four master units
 .subckt arclo_bias_master4 VDD VBP
-Xfirst VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the DAC unit itself
-Xsecond VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the DAC unit itself
-Xthird VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the DAC unit itself
-Xfourth VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the DAC unit itself
+Xfirst VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the DAC unit itself
+Xsecond VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the DAC unit itself
+Xthird VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the DAC unit itself
+Xfourth VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the DAC unit itself
 .ends arclo_bias_master4

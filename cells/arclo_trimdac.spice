@@ -27,10 +27,10 @@ Cvbp VBP VSS 10f
 .ends arclo_trimdac
 
 * unit source
-* Long L for matching gives about 2.5% sigma in current. Vdsat is 0.25 to 0.41 V against
-* 0.51 V of headroom at 1.62 V.
+* Long L and 21 um^2: about 1.4% sigma in current (2.5% at 6.8 um^2, scaled by area), so the
+* largest step with mismatch stays under 1.5 mV with the LO running.
 .subckt arclo_trimdac_source1 VDD VBP OUT
-Xunit OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xunit OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 .ends arclo_trimdac_source1
 
 * binary groups of separate units

@@ -6,7 +6,9 @@ it, who worked concrete cases through it by reading and calculation. A second
 reading of the plan added cases R2-1 to R2-3. The first circuit was then
 reviewed as landed, with runs outside CI (cases R3-1 to R3-8), and the repair
 that followed, which changed the load and the DAC's bias, was read and run by
-a reviewer who had no part in it (cases R4-n). Each finding below names its
+a reviewer who had no part in it (cases R4-n). The model, its benches and the
+DAC change that the model's runs brought out (cases R5-n) were read by a
+reviewer who had no part in them. Each finding below names its
 fix, or the reason for none, and the row, bench or run that covers it.
 Figures quoted here come from the runs named beside them.
 
@@ -296,6 +298,64 @@ Figures quoted here come from the runs named beside them.
      - None yet: the offset after trim is met on the 8 samples (1.38 mV at
        most) and the 48-sample model run will show the tail.
      - row offset_trim; row offset_trim_model (pending)
+   * - R5-1
+     - serious
+     - With the LO running, both devices of a quad pair conduct at each
+       crossing and join IFP to IFN, so the IF resistance falls to 0.74
+       (ff_hot) to 0.84 (ss_cold) of its held value. The trim bench held the
+       quad. In operation, the span at 1.62 V was 25.1 mV at ff_hot and 27.8
+       mV at tt (nominal), under the 30 mV the specification asks; the
+       step was 0.80 to 1.00 mV. Seen first in the logic bench's step around
+       the model (0.935 mV at tt against 1.18 mV held).
+     - The trim bench adds a run with the LO running at codes 0 and 63 and
+       scales the held sweep's span and steps by that run's span (the DAC's
+       currents do not depend on the LO; the load does), so trim_range and
+       trim_lsb are judged in operation and the held figures are printed
+       beside them. The DAC master has 72 units instead of 92 (0.155 uA a
+       unit). With that alone the largest step with mismatch reached 1.60 mV
+       (ss_cold, 1.98 V), so every DAC unit (DAC, master, replica share and
+       level shift) grew from 0.6/11.4 um to 1.05/20 um, about 1.4% sigma in
+       current. In operation the span is 31.1 mV at least and the largest
+       step 1.47 mV at most over 2 samples a corner (trim runs of 08:20,
+       signoff sim at 1.62 and 1.98 V).
+     - rows trim_range, trim_lsb (load_ratio printed); design review run
+       record below
+   * - R5-2
+     - moderate
+     - The model took its IF load from an .ac with the quad held: its gain was
+       1.68 dB above the transistors' at tt.
+     - The load is taken with the LO running from a 40 MHz test current
+       (doc/failures/model_held_load.rst); the error is 0.11 to 0.13 dB at
+       the four corners.
+     - row model_gain
+   * - R5-3
+     - moderate
+     - The quad's switching read from a DC difference current at the LO
+       frequency came out 1.21, above an ideal switch, because the quad's
+       LO-driven charge currents add to that fundamental.
+     - The quad is fed an RF tone through the pair and read at the IF; the
+       tanh edge comes from a DC steering sweep (doc/failures/model_quad_dc.rst).
+     - row model_gain
+   * - R5-4
+     - minor
+     - With the pair starved (the planted LVT reference), the cubic fit over
+       +-0.1 V and ngspice's 1 uV voltage tolerance in the two-tone run gave
+       IM3 slopes of 3.5 to 4.2 and no figure.
+     - The pair is swept in 5 mV steps and fitted to seventh order over
+       +-50 mV (tested on tanh curves of known Taylor terms); the two-tone run
+       sets vntol 1e-12 and abstol 1e-15. The fault now reads -9.21 dBm at
+       ff_cold.
+     - fault bias_reference_lvt (spec:iip3); tests/test_model.py
+   * - R5-5
+     - minor
+     - The logic bench's cases in mV can fall within the comparator's
+       resolution of a decision threshold at another step size: at tt after
+       the DAC change a case sat 2.7 uV from one, and the bench refused to
+       judge it.
+     - Cases given in mV, and the extracted offset, are moved to the nearest
+       whole step from the comparator's offset, half a step from every
+       threshold (tested on every case at another step).
+     - row logic_bench; tests/test_logic_bench.py
 
 Load, unit current and step at every corner and crossing
 --------------------------------------------------------

@@ -309,3 +309,17 @@ def test_one_case_in_cosimulation(tmp_path):
     assert checks.failures == []
     assert figures["codes"] == (36, 36)
     assert figures["residual_lsb"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_case_offsets_whole_steps_from_the_comparator():
+    parameters = {"lsb": 1e-3, "offset_pre": 1.71e-3}
+    assert bench.case_offsets(("mV", 5.2, 0.0), parameters) == pytest.approx((5e-3, 0.0))
+    assert bench.case_offsets(("mV", -5.2, 0.0), parameters) == pytest.approx((-5e-3, 0.0))
+    assert bench.case_offsets(("mV", 5.2, 1.5), parameters) == pytest.approx((5.5e-3, 1.5e-3))
+    assert bench.case_offsets(("LSB", 30.7, 0.0), parameters) == pytest.approx((30.7e-3, 0.0))
+    assert bench.case_offsets(("extracted", None, 0.0), parameters) == pytest.approx((2e-3, 0.0))
+    # every decision of a moved case is half a step from its threshold
+    for case in bench.CASES:
+        offset, comparator = bench.case_offsets(case, {"lsb": 0.9e-3, "offset_pre": 1.23e-3})
+        _, margin = bench.expected_search(offset, 0.9e-3, comparator)
+        assert margin >= 0.19 * 0.9e-3

@@ -207,6 +207,21 @@ def test_trim_span_takes_the_shorter_side():
     assert span_reversed == pytest.approx(span)
 
 
+def test_running_ratio_known_answer():
+    held = 0.0012 * (31.5 - np.arange(64))
+    t = np.linspace(0, 115e-9, 11501)
+    running = np.where(t < 65e-9, 0.8 * held[0], 0.8 * held[63]) + 0.002
+    assert measure.running_ratio(held, t, running, (45e-9, 65e-9), (95e-9, 115e-9)) == pytest.approx(0.8, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.running_ratio(held, t, -running, (45e-9, 65e-9), (95e-9, 115e-9))
+    with pytest.raises(MeasureError):
+        measure.running_ratio(held[::-1], t, running, (45e-9, 65e-9), (95e-9, 115e-9))
+    with pytest.raises(MeasureError):
+        measure.running_ratio(held[:63], t, running, (45e-9, 65e-9), (95e-9, 115e-9))
+    with pytest.raises(MeasureError):
+        measure.running_ratio(held, t[:9000], running[:9000], (45e-9, 65e-9), (95e-9, 115e-9))
+
+
 def test_trim_wrong_sign_refused():
     codes = np.arange(64)
     with pytest.raises(MeasureError):

@@ -380,13 +380,19 @@ def write_case(folder, index):
 
 
 def case_offsets(case, parameters):
-    """The pre-trim and comparator offsets of a case, in V."""
+    """The pre-trim and comparator offsets of a case, in V.
+
+    The decisions' thresholds lie half a step either side of whole steps from the comparator's offset,
+    so a case given in mV (or the extracted offset) is moved to the nearest whole step: no decision
+    then falls within the comparator's resolution, whatever the corner's step.
+    """
     unit, offset, comparator = case
-    if unit == "extracted":
-        return parameters["offset_pre"], comparator * 1e-3
+    lsb = parameters["lsb"]
+    comparator_v = comparator * 1e-3
     if unit == "LSB":
-        return comparator * 1e-3 + offset * parameters["lsb"], comparator * 1e-3
-    return offset * 1e-3, comparator * 1e-3
+        return comparator_v + offset * lsb, comparator_v
+    wanted = parameters["offset_pre"] if unit == "extracted" else offset * 1e-3
+    return comparator_v + round((wanted - comparator_v) / lsb) * lsb, comparator_v
 
 
 def run_bench(folder, header, netlist, library):

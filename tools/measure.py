@@ -190,6 +190,18 @@ def trim_figures(codes, differential):
     return span, float(np.max(np.abs(steps)))
 
 
+def running_ratio(held, t, running, code0_window, code63_window):
+    """Span between codes 0 and 63 with the LO running, over the same span held."""
+    held = np.asarray(held, dtype=float)
+    if held.size != 64:
+        raise MeasureError("the held sweep does not hold 64 codes")
+    held_span = held[0] - held[63]
+    running_span = window_mean(t, running, *code0_window) - window_mean(t, running, *code63_window)
+    if not held_span > 0 or not running_span > 0:
+        raise MeasureError("the IF difference does not fall from code 0 to code 63")
+    return running_span / held_span
+
+
 # log reading
 
 def log_value(path, name):
@@ -287,7 +299,11 @@ def main(argv=None):
             t, (differential,) = read_columns(folder / "trim.txt", 1)
             values = slot_samples(t, differential, arguments.slot, 64, 2e-9)
             span, lsb = trim_figures(np.arange(64), values)
-            figures = {"range_mv": 1e3 * span, "lsb_mv": 1e3 * lsb}
+            # the steps in operation: the DAC's currents from the held sweep, the load with the LO running
+            t, (running,) = read_columns(folder / "running.txt", 1)
+            ratio = running_ratio(values, t, running, (45e-9, 65e-9), (95e-9, 115e-9))
+            figures = {"range_mv": 1e3 * span * ratio, "lsb_mv": 1e3 * lsb * ratio,
+                       "range_held_mv": 1e3 * span, "lsb_held_mv": 1e3 * lsb, "load_ratio": ratio}
         elif arguments.what == "replica":
             frequency, loop_gain = replica_loop(folder)
             margin, unity = phase_margin(frequency, loop_gain)

@@ -1,4 +1,4 @@
-ARCLO model blocks: input coupling, trim step, IF load and offset
+ARCLO model blocks: input coupling, trim DAC bits, IF load and offset
 .include header.spice
 .include cells.spice
 .include ../top/arclo_analog.spice
@@ -8,9 +8,17 @@ ARCLO model blocks: input coupling, trim step, IF load and offset
 
 * code 32 and the comparator idle
 VC5 c5_s 0 {vdd}
+VC4 c4_s 0 0
+VC3 c3_s 0 0
+VC2 c2_s 0 0
+VC1 c1_s 0 0
 VC0 c0_s 0 0
 VEN en_s 0 0
 RC5 c5_s c5 50
+RC4 c4_s c4 50
+RC3 c3_s c3 50
+RC2 c2_s c2 50
+RC1 c1_s c1 50
 RC0 c0_s c0 50
 REN en_s en 50
 
@@ -22,22 +30,45 @@ REN en_s en 50
 * test current into IFP and out of IFN, off for the coupling run
 IINJ ifn ifp DC 0 AC 0 SIN(0 {if_test} 40meg 0 0 0)
 
-XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 comp arclo_analog
+XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk en c5 c4 c3 c2 c1 c0 comp arclo_analog
 
 .control
-* IF levels at codes 32 and 31: the DAC's unit current and the offset between them
+* IF levels at code 32, code 0 and each bit alone: the DAC's bit currents
 op
 let common = (v(ifp) + v(ifn)) / 2
 let difference = v(ifp) - v(ifn)
 echo "if_common_v = $&common"
 echo "if_code32_v = $&difference"
 alter vc5 dc = 0
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code0_v = $&difference"
 alter vc0 dc = {vdd}
 op
 let difference = v(ifp) - v(ifn)
-echo "if_code31_v = $&difference"
-alter vc5 dc = {vdd}
+echo "if_code1_v = $&difference"
 alter vc0 dc = 0
+alter vc1 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code2_v = $&difference"
+alter vc1 dc = 0
+alter vc2 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code4_v = $&difference"
+alter vc2 dc = 0
+alter vc3 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code8_v = $&difference"
+alter vc3 dc = 0
+alter vc4 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code16_v = $&difference"
+alter vc4 dc = 0
+alter vc5 dc = {vdd}
 
 * coupling from the RF pins to the pair's gates
 alter @vrfp[acmag] = 0.5

@@ -356,6 +356,58 @@ Figures quoted here come from the runs named beside them.
        whole step from the comparator's offset, half a step from every
        threshold (tested on every case at another step).
      - row logic_bench; tests/test_logic_bench.py
+   * - R5-6
+     - moderate
+     - The model's DAC took its unit current from the 31 to 32 step alone,
+       where 32 units are traded for 31: under mismatch that step was 0.83 to
+       1.19 times the mean, and the model's IF at codes 0 and 63 was up to
+       9 mV off (trim bench, tt, sample 2).
+     - The load run reads code 0 and each bit alone (held) and gives the
+       model each bit's current (i_bit5 to i_bit0); offset_mc searches on
+       those, so each sample's step errors reach its after-trim figure. The
+       logic bench keeps an ideal DAC of the mean step.
+     - row offset_trim_model; tests/test_model.py (load_figures)
+   * - R5-7
+     - moderate
+     - The model's linear gain is a_in times the quad run's conversion times
+       the running load: the DC gm1 cancels, so model_gain checks that the
+       coupling, the pair-and-quad conversion and the load compose, not the
+       pair's gm on its own.
+     - None: in the extracted core the pair's drains are not reachable, so
+       the quad cannot be fed apart from the pair. gm1 and gm3 from the DC
+       sweep set the IIP3 alone; the README and datasheet say so.
+     - row model_gain
+   * - R5-8
+     - moderate
+     - The model dropped the transconductor's sign: its IF came out about 100
+       degrees from the transistors' (a 180 degree inversion and about 80
+       degrees of RF-path lag), which the magnitude comparison cannot see.
+     - The sweep's sign is kept (parameter polarity). The RF path's phase is
+       not modelled; the datasheet says so.
+     - tests/test_model.py (polarity)
+   * - R5-9
+     - moderate
+     - The parameter formulas had no known-answer test: five mutants (i_os
+       sign, mid point, i_unit x2, k_rf, conversion x2) passed every test.
+     - load_figures and transconductor_figures are tested on written records
+       with hand-worked answers, swapped signs and missing lines.
+     - tests/test_model.py
+   * - R5-10
+     - minor
+     - offset_mc's comparator deck draws the comparator first, where the block
+       draws it last, so sample k pairs one chip's pre-trim offset with
+       another comparator; cal and offset_mc cannot be compared sample by
+       sample after trim.
+     - None: the pairing is statistically sound, and the pre-trim offsets do
+       match cal's per sample (9.134 against 9.115 mV at tt, sample 1).
+     - row offset_trim_model
+   * - R5-11
+     - minor
+     - The model has no RF input admittance, LO gate load or supply current:
+       from the bench's 50 ohm a side its pin amplitude is 1.8% above the
+       transistors' (0.16 dB).
+     - None: inside the 1 dB row; the datasheet says so.
+     - row model_gain
 
 Load, unit current and step at every corner and crossing
 --------------------------------------------------------

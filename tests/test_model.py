@@ -20,26 +20,28 @@ def sweep(gm1, gm3, sign=1.0, offset=0.0):
 
 
 def test_fit_transconductor_known_cubic():
-    gm1, gm3 = model.fit_transconductor(*sweep(3e-3, -0.06))
+    gm1, gm3, polarity = model.fit_transconductor(*sweep(3e-3, -0.06))
+    assert polarity == 1
     assert gm1 == pytest.approx(3e-3, rel=1e-6)
     assert gm3 == pytest.approx(-0.06, rel=1e-6)
 
 
 def test_fit_transconductor_inverting_pair_keeps_compression_negative():
-    gm1, gm3 = model.fit_transconductor(*sweep(3e-3, -0.06, sign=-1.0, offset=2e-6))
+    gm1, gm3, polarity = model.fit_transconductor(*sweep(3e-3, -0.06, sign=-1.0, offset=2e-6))
+    assert polarity == -1
     assert gm1 == pytest.approx(3e-3, rel=1e-6)
     assert gm3 == pytest.approx(-0.06, rel=1e-6)
 
 
 def test_fit_transconductor_expansion_stays_positive():
-    gm1, gm3 = model.fit_transconductor(*sweep(2e-3, 0.03))
+    gm1, gm3, _ = model.fit_transconductor(*sweep(2e-3, 0.03))
     assert gm3 == pytest.approx(0.03, rel=1e-6)
 
 
 def test_fit_transconductor_tanh_taylor_terms():
     gate = np.linspace(-0.1, 0.1, 41)
     for knee in (0.04, 0.15):
-        gm1, gm3 = model.fit_transconductor(gate, 3e-4 * np.tanh(gate / knee))
+        gm1, gm3, _ = model.fit_transconductor(gate, 3e-4 * np.tanh(gate / knee))
         assert gm1 == pytest.approx(3e-4 / knee, rel=2e-3)
         assert gm3 == pytest.approx(-3e-4 / (3 * knee ** 3), rel=5e-2)
 
@@ -56,9 +58,9 @@ def test_fit_transconductor_rejects_short_sweep():
 
 # IF load from a test current
 
-def rc_response(resistance, capacitance, amplitude=2e-6, frequency=40e6, mean=1.5e-3):
+def rc_response(resistance, capacitance, amplitude=2e-6, frequency=40e6, mean=1.5e-3, stop=45e-9):
     """V(IFP) - V(IFN) of a parallel RC with the bench load, driven by amplitude sin(w t)."""
-    t = np.linspace(0, 45e-9, 4501)
+    t = np.linspace(0, stop, int(round(stop / 1e-11)) + 1)
     omega = 2 * math.pi * frequency
     admittance = 1 / resistance + 1 / model.BENCH_RESISTANCE + 1j * omega * (capacitance + model.BENCH_CAPACITANCE)
     phasor = -1j * amplitude / admittance
@@ -192,3 +194,104 @@ def test_conversion_db_known_tones(tmp_path):
     (tmp_path / "bad.txt").write_text("0 1 0\n")
     with pytest.raises(MeasureError):
         model.conversion_db(tmp_path, "bad.txt")
+
+
+# the DAC and the block runs' figures
+
+def test_dac_current_bits_steer_into_ifn():
+    unit = {"i_unit": 1e-7}
+    assert model.dac_current(0, unit) == pytest.approx(63e-7)
+    assert model.dac_current(63, unit) == pytest.approx(-63e-7)
+    assert model.dac_current(32, unit) == pytest.approx(-1e-7)
+    assert model.dac_current(31, unit) == pytest.approx(1e-7)
+    heavy = dict(unit, i_bit5=3.3e-6)
+    assert model.dac_current(32, heavy) - model.dac_current(31, heavy) == pytest.approx(-2 * (3.3e-6 - 3.1e-6))
+    with pytest.raises(MeasureError):
+        model.dac_current(64, unit)
+
+
+def write_load_run(folder, bits, resistance=10e3, mean=2e-3, held=None):
+    levels = {0: 0.03}
+    for bit, current in bits.items():
+        levels[1 << bit] = 0.03 - current * (held or resistance)
+    log = "\n".join(f"if_code{code}_v = {value:.12g}" for code, value in levels.items())
+    log += f"\nif_common_v = 1.06\ncoupling_ratio = 0.94\nif_held_ohm = {resistance!r}\n"
+    (folder / "model_load.log").write_text(log)
+    t, v = rc_response(12.4e3, 0.1e-12, mean=mean, stop=70e-9)
+    np.savetxt(folder / "load.txt", np.column_stack([t, v]))
+    return folder / "model_load.log", folder / "load.txt"
+
+
+def test_load_figures_known_answer(tmp_path):
+    bits = {bit: (1 << bit) * 0.15e-6 for bit in range(6)}
+    bits[5] *= 1.05
+    log, record = write_load_run(tmp_path, bits)
+    figures = model.load_figures(log, record)
+    for bit in range(6):
+        assert figures[f"i_bit{bit}"] == pytest.approx(bits[bit], rel=1e-9)
+    assert figures["i_unit"] == pytest.approx(sum(bits.values()) / 63, rel=1e-9)
+    assert figures["r_out"] == pytest.approx(12.4e3, rel=1e-3)
+    total = 1 / (1 / 12.4e3 + 1 / model.BENCH_RESISTANCE)
+    i_os = 2 * 2e-3 / total - model.dac_current(32, figures)
+    assert figures["i_os"] == pytest.approx(i_os, rel=1e-3)
+    middle = (i_os + (model.dac_current(31, figures) + model.dac_current(32, figures)) / 2) * total / 2
+    assert figures["offset_pre"] == pytest.approx(middle, rel=1e-3)
+    # bit 5 heavy by 5%: the mid point sits 0.05 x 32 units x R / 2 below the code-32 level plus half a step
+    assert figures["offset_pre"] != pytest.approx(2e-3 + figures["lsb"] / 2, abs=1e-5)
+    assert figures["lsb"] == pytest.approx(figures["i_unit"] * total, rel=1e-3)
+
+
+def test_load_figures_refuse_reversed_bit_or_missing_level(tmp_path):
+    bits = {bit: (1 << bit) * 0.15e-6 for bit in range(6)}
+    bits[2] = -bits[2]
+    log, record = write_load_run(tmp_path, bits)
+    with pytest.raises(MeasureError):
+        model.load_figures(log, record)
+    bits[2] = -bits[2]
+    log, record = write_load_run(tmp_path, bits)
+    log.write_text(log.read_text().replace("if_code8_v", "if_code9_v"))
+    with pytest.raises(MeasureError):
+        model.load_figures(log, record)
+
+
+def write_pair_run(folder, sign=-1.0, edge=0.1, if_amplitude=1.8e-5, gate_amplitude=0.01):
+    gate = np.linspace(-0.1, 0.1, 41)
+    current = sign * (3e-3 * gate - 0.06 * gate ** 3)
+    lo = np.linspace(-0.4, 0.4, 41)
+    steered = sign * 6e-5 * np.tanh(lo / edge)
+    lines = [f"pair_point {g:.12g} {i:.12g}" for g, i in zip(gate, current)]
+    lines += ["ac_gm_low = 0.003", "ac_gm_rf = 0.0028"]
+    lines += [f"quad_point {v:.12g} {i:.12g}" for v, i in zip(lo, steered)]
+    (folder / "model_pair.log").write_text("\n".join(lines) + "\n")
+    t = np.linspace(0, 25e-9, 25001)
+    rows = np.column_stack([t, if_amplitude * np.sin(2 * math.pi * 50e6 * t),
+                            t, gate_amplitude * np.sin(2 * math.pi * 2.45e9 * t)])
+    np.savetxt(folder / "quad.txt", rows)
+    return folder / "model_pair.log", folder / "quad.txt"
+
+
+def test_transconductor_figures_known_answer(tmp_path):
+    log, record = write_pair_run(tmp_path)
+    figures = model.transconductor_figures(log, record)
+    assert figures["gm1"] == pytest.approx(3e-3, rel=1e-6)
+    assert figures["gm3"] == pytest.approx(-0.06, rel=1e-4)
+    assert figures["polarity"] == -1
+    conversion = (1.8e-5 / 0.01) / ((2 / math.pi) * 3e-3)
+    assert figures["conversion"] == pytest.approx(conversion, rel=1e-3)
+    assert figures["v_sw"] == pytest.approx(0.1, rel=1e-2)
+    assert figures["k_rf"] == pytest.approx(conversion / model.tanh_fundamental(model.LO_PEAK, figures["v_sw"]), rel=1e-6)
+    assert figures["gm_rf_ratio"] == pytest.approx(0.0028 / 0.003)
+    log, record = write_pair_run(tmp_path, sign=1.0, if_amplitude=3.6e-5)
+    doubled = model.transconductor_figures(log, record)
+    assert doubled["polarity"] == 1
+    assert doubled["conversion"] == pytest.approx(2 * conversion, rel=1e-3)
+
+
+def test_transconductor_figures_refuse_missing_tone(tmp_path):
+    log, record = write_pair_run(tmp_path, gate_amplitude=0.0)
+    with pytest.raises(MeasureError):
+        model.transconductor_figures(log, record)
+    log, record = write_pair_run(tmp_path)
+    log.write_text(log.read_text().replace("ac_gm_low = 0.003", ""))
+    with pytest.raises(MeasureError):
+        model.transconductor_figures(log, record)

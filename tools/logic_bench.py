@@ -407,7 +407,9 @@ def run_bench(folder, header, netlist, library):
     # The RF input stays at its bias, so the transconductor's parameters are not needed.
     print("logic: model parameters from the load run", flush=True)
     model.prepare(folder, header, netlist)
-    parameters = model.load_parameters(folder)
+    # The search is judged on an ideal DAC of the measured mean step, so each bit's own current is left
+    # out of the card; offset_mc keeps them.
+    parameters = {key: value for key, value in model.load_parameters(folder).items() if not key.startswith("i_bit")}
     lsb = parameters["lsb"]
     total = 1 / (1 / parameters["r_out"] + 1 / model.BENCH_RESISTANCE)
     vdd = header_vdd(folder / "header.spice")

@@ -36,7 +36,7 @@ TONE_LEVELS_DBM = (-35.0, -25.0)
 # measurements
 
 def fit_transconductor(gate, current, span=PAIR_SPAN):
-    """gm1 and gm3 of I = gm1 v + gm3 v^3 + ... + c7 v^7, fitted over |v| <= span, signed so gm1 > 0."""
+    """gm1, gm3 and the sign of I = s (gm1 v + gm3 v^3 + ... + c7 v^7), fitted over |v| <= span, gm1 > 0."""
     gate = np.asarray(gate, dtype=float)
     current = np.asarray(current, dtype=float)
     if gate.shape != current.shape:
@@ -53,7 +53,7 @@ def fit_transconductor(gate, current, span=PAIR_SPAN):
     if slope == 0:
         raise MeasureError("the transconductor has no slope")
     sign = math.copysign(1.0, slope)
-    return sign * slope, sign * cubic
+    return sign * slope, sign * cubic, sign
 
 
 def load_from_injection(t, difference, amplitude, frequency, start, stop,
@@ -202,47 +202,83 @@ def simulate(folder, deck, log_name=None):
 def transconductor_parameters(folder):
     """Pair and quad parameters from the transconductor sweep and the switching quad."""
     pair_log = simulate(folder, BENCHES / "model_pair.sp")
+    drive = log_value(pair_log, "drive_v")
+    clamp_p = log_value(pair_log, "if_free_p_v")
+    clamp_n = log_value(pair_log, "if_free_n_v")
+    (folder / "model_bias.inc").write_text(
+        f".param drive={drive:.9g} clamp_p={clamp_p:.9g} clamp_n={clamp_n:.9g}\n")
+    simulate(folder, BENCHES / "model_quad.sp")
+    return transconductor_figures(pair_log, folder / "quad.txt")
+
+
+def transconductor_figures(pair_log, quad_record):
+    """Pair and quad parameters from the pair run's log and the quad run's record."""
     gate, current = pair_points(pair_log)
-    gm1, gm3 = fit_transconductor(gate, current)
+    gm1, gm3, polarity = fit_transconductor(gate, current)
     gm_low = log_value(pair_log, "ac_gm_low")
     gm_rf = log_value(pair_log, "ac_gm_rf")
     if not gm_low > 0:
         raise MeasureError("the transconductor's .ac shows no gain")
-    drive = log_value(pair_log, "drive_v")
-    clamp_p = log_value(pair_log, "if_free_p_v")
-    clamp_n = log_value(pair_log, "if_free_n_v")
-
-    (folder / "model_bias.inc").write_text(
-        f".param drive={drive:.9g} clamp_p={clamp_p:.9g} clamp_n={clamp_n:.9g}\n")
-    simulate(folder, BENCHES / "model_quad.sp")
-    t, (quad_current, quad_gate) = read_columns(folder / "quad.txt", 2)
+    t, (quad_current, quad_gate) = read_columns(quad_record, 2)
     if_current = tone_amplitude(t, quad_current, F_QUAD_IF, 5e-9, 25e-9)
     gate_tone = tone_amplitude(t, quad_gate, F_QUAD_RF, 5e-9, 25e-9)
     if not gate_tone > 0:
         raise MeasureError("no tone on the pair's gates in the quad run")
-    # conversion at 2.4 GHz against an ideal switch on the DC transconductance
+    # the pair and quad together at 2.4 GHz against an ideal switch on the DC transconductance
     conversion = (if_current / gate_tone) / ((2 / math.pi) * gm1)
     lo, steered = pair_points(pair_log, "quad_point")
     edge = fit_switching(lo, steered)
-    return {"gm1": gm1, "gm3": gm3, "v_sw": edge, "k_rf": conversion / tanh_fundamental(LO_PEAK, edge),
+    return {"gm1": gm1, "gm3": gm3, "polarity": polarity, "v_sw": edge,
+            "k_rf": conversion / tanh_fundamental(LO_PEAK, edge),
             "conversion": conversion, "gm_rf_ratio": gm_rf / gm_low}
 
 
+BITS = (5, 4, 3, 2, 1, 0)
+
+
+def dac_current(code, parameters):
+    """The DAC's current into IFP less that into IFN at a code: a high bit steers into IFN.
+
+    A bit without its own current takes 2^k unit currents, as in the model.
+    """
+    if not 0 <= code <= 63:
+        raise MeasureError(f"code {code} lies outside 0 to 63")
+    return sum(parameters.get(f"i_bit{bit}", (1 << bit) * parameters.get("i_unit", 0.0)) * (-1 if code >> bit & 1 else 1)
+               for bit in BITS)
+
+
+def bit_currents(levels, resistance):
+    """Each bit's current from the IF difference at code 0 and at that bit alone, over the held load."""
+    if not resistance > 0:
+        raise MeasureError("the held IF resistance is not positive")
+    currents = {}
+    for bit in BITS:
+        current = (levels[0] - levels[1 << bit]) / resistance
+        if not current > 0:
+            raise MeasureError(f"bit {bit} does not lower the IF difference")
+        currents[f"i_bit{bit}"] = current
+    return currents
+
+
 def load_parameters(folder):
-    """Coupling, trim step, IF load and pre-trim offset with the LO running, from the load run."""
-    load_log = simulate(folder, BENCHES / "model_load.sp")
-    step = log_value(load_log, "if_code31_v") - log_value(load_log, "if_code32_v")
-    if not step > 0:
-        raise MeasureError("the IF difference does not fall from code 31 to code 32")
-    i_unit = step / log_value(load_log, "if_held_ohm")
-    t, (difference,) = read_columns(folder / "load.txt", 1)
+    """Coupling, DAC bits, IF load and pre-trim offset with the LO running, from the load run."""
+    return load_figures(simulate(folder, BENCHES / "model_load.sp"), folder / "load.txt")
+
+
+def load_figures(load_log, record):
+    """The load run's parameters from its log and its record of the IF difference."""
+    levels = {code: log_value(load_log, f"if_code{code}_v") for code in (0, 1, 2, 4, 8, 16, 32)}
+    bits = bit_currents(levels, log_value(load_log, "if_held_ohm"))
+    i_unit = sum(bits.values()) / 63
+    t, (difference,) = read_columns(record, 1)
     r_out, c_out, code32 = load_from_injection(t, difference, IF_TEST_AMPLITUDE, IF_TEST_HZ, *IF_TEST_WINDOW)
     total = 1 / (1 / r_out + 1 / BENCH_RESISTANCE)
-    # the mid point between codes 31 and 32, where the DAC adds no difference current
-    middle = code32 + i_unit * total / 2
+    i_os = 2 * code32 / total - dac_current(32, bits)
+    # the mid point between codes 31 and 32, as the cal bench reports it
+    middle = (i_os + (dac_current(31, bits) + dac_current(32, bits)) / 2) * total / 2
     return {"a_in": log_value(load_log, "coupling_ratio"), "r_out": r_out, "c_out": c_out,
-            "vcm": log_value(load_log, "if_common_v"), "i_os": 2 * middle / total, "i_unit": i_unit,
-            "offset_pre": middle, "lsb": i_unit * total, "lsb_held": step}
+            "vcm": log_value(load_log, "if_common_v"), "i_os": i_os, "i_unit": i_unit, **bits,
+            "offset_pre": middle, "lsb": i_unit * total, "lsb_held": levels[0] - levels[1]}
 
 
 def block_parameters(folder):
@@ -250,7 +286,8 @@ def block_parameters(folder):
     return {**transconductor_parameters(folder), **load_parameters(folder)}
 
 
-MODEL_KEYS = ("a_in", "gm1", "gm3", "k_rf", "v_sw", "r_out", "c_out", "vcm", "i_os", "i_unit", "vos_comp")
+MODEL_KEYS = ("a_in", "gm1", "gm3", "polarity", "k_rf", "v_sw", "r_out", "c_out", "vcm", "i_os", "i_unit",
+              "i_bit5", "i_bit4", "i_bit3", "i_bit2", "i_bit1", "i_bit0", "vos_comp")
 
 
 def write_card(folder, parameters, name="arclo_mixer_fit"):

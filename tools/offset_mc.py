@@ -100,7 +100,7 @@ def read_search(path, supply):
 def if_level(parameters, code):
     """V(IFP) - V(IFN) of the model at a code, with the bench's 20 kohm across the pins."""
     total = 1 / (1 / parameters["r_out"] + 1 / model.BENCH_RESISTANCE)
-    return (parameters["i_os"] + parameters["i_unit"] * (63 - 2 * code)) * total / 2
+    return (parameters["i_os"] + model.dac_current(code, parameters)) * total / 2
 
 
 def search_code(level, threshold):

@@ -14,5 +14,6 @@ fundamental, while they put nothing at the IF of a real RF input. An RF tone on
 the gates at 2.45 GHz, read at the 50 MHz IF, gave 0.948.
 
 Fix: benches/model_quad.sp drives the pair's gates with a 2.45 GHz tone of
-5 mV a side and reads the 50 MHz IF current in the clamps; the efficiency is
-that over (2/pi) times the pair's 2.41 GHz transconductance from the .ac.
+5 mV a side and reads the 50 MHz IF current in the clamps. That conversion, over
+(2/pi) times the pair's DC transconductance, sets the model's k_rf; the tanh
+edge comes from a DC steering sweep of the LO with the gates held apart.

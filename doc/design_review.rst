@@ -528,6 +528,16 @@ record of doc/crossings.csv). The supply current's limit holds at tt alone and
 is shown for reference; the span's limit holds at 1.62 V, so the span at
 ff_hot_res_high (1.98 V) is only indicative.
 
+After the trim DAC change (R5-1) ``make crossings`` ran again on the cells of
+commit 12b6463 (unchanged since), and doc/crossings.csv now holds that run: all
+42 runs gave their figures and every figure meets its row's limit (labelled by
+reading each record). The worst are a phase margin of 68.0 deg and a span in
+operation of 31.8 mV at 1.62 V (ff_hot_low_supply), a start-up settle of 849.8
+ns (ss_hot_low_supply), an IF bandwidth of 25.0 MHz and a noise estimate of
+14.1 nV/rtHz (ff_hot_res_high), and an IF common mode of 1.061 to 1.091 V. The
+table below is the earlier run on commit eeb6822, before the DAC change; its
+trim, start-up and common-mode figures are superseded.
+
 .. list-table::
    :header-rows: 1
 
@@ -646,6 +656,11 @@ ff_hot_res_high (1.98 V) is only indicative.
 
 Runs outside CI
 ---------------
+
+``make ranges`` swept the LO common mode, the LO amplitude, IREF and the clock
+on the benches each moves, at the four corners, on the cells of commit 12b6463
+(doc/ranges.txt, failures included); doc/datasheet.md gives the ranges that
+hold. ``make operating`` was rerun on the same cells (doc/operating.txt).
 
 Besides the crossings and the operating points above, these runs chose sizes or
 settings and were made once, outside CI:

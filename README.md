@@ -33,62 +33,77 @@ netlist. The other blocks are simulated from their schematics.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 3524602,
-with an empty HOME (14 minutes of wall time on 8 cores, 101 CPU-minutes of user
-time). The mixer core is the extracted layout with its wiring capacitance in
-every bench that includes it ("extracted core"); the other blocks are
-schematics. Worst is over the four corners (tt; ss_cold 1.62 V, -40 C,
-passives high; ff_hot 1.98 V, 105 C, passives low; ff_cold 1.98 V, -40 C,
-passives low) and the fixed-seed mismatch samples where a row has them.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 3b228a3,
+with an empty HOME: SIGNOFF PASS on both configurations, 24 of 24 rows of
+signoff/arclo.toml and 2 of 2 of signoff/arclo_core.toml, faults 4 of 4 (36
+minutes of wall time on 8 cores, 165 CPU-minutes of user time). The mixer core
+is the extracted layout with its wiring capacitance in every bench that
+includes it ("extracted core"); the other blocks are schematics. "Model" rows
+come from the Verilog-A model, its parameters from block simulations on the
+extracted core at the same corner. Worst is over the four corners (tt; ss_cold
+1.62 V, -40 C, passives high; ff_hot 1.98 V, 105 C, passives low; ff_cold
+1.98 V, -40 C, passives low) and the fixed-seed mismatch samples where a row
+has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 15.86 dB | tt | met, extracted core |
-| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.48 dB | ff_hot (17.40 at ss_cold) | met, extracted core |
-| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 27.1 MHz | ss_cold | met, extracted core |
+| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 15.85 dB | tt | met, extracted core |
+| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.51 dB | ff_hot (17.36 at ss_cold) | met, extracted core |
+| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 27.05 MHz | tt | met, extracted core |
 | core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 29.08 MHz | ss_cold | met, extracted |
-| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.92 nV/rtHz | ff_hot (7.98 at ss_cold) | met, extracted core |
-| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 1.26 mV | ss_cold sample 1 | met, extracted core |
-| offset_pretrim: IF offset before trim (reported) | none | -3.28 to 10.89 mV | 8 samples | reported, extracted core |
+| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.87 nV/rtHz | ff_hot | met, extracted core |
+| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 1.86 mV | ss_cold sample 2 | met, extracted core |
+| offset_pretrim: IF offset before trim (reported) | none | -7.08 to 16.02 mV | 8 samples | reported, extracted core |
+| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.51 mV | ff_cold sample 5 | met, model fed by the extracted core |
+| offset_trim_stretch (stretch) | <= 5 mV | 2.51 mV | ff_cold sample 5 | met, model |
 | cal_time: reset release to DONE, 2 samples a corner | <= 320 ns | 265.3 ns | every corner | met, extracted core |
-| supply_current at tt | <= 1 mA | 0.484 mA | tt | met, extracted core |
-| trim_range: span each side of mid code at 1.62 V, 2 samples | >= 30 mV | 32.55 mV | ff_hot, sample 1 | met, extracted core |
-| trim_lsb: largest step, 1.62 to 1.98 V, 2 samples | <= 1.5 mV | 1.378 mV | ss_cold, 1.98 V, sample 2 | met, extracted core |
+| supply_current at tt | <= 1 mA | 0.485 mA | tt | met, extracted core |
+| trim_range: span each side of mid code at 1.62 V, LO running, 2 samples | >= 30 mV | 31.10 mV | ff_hot, sample 2 | met, extracted core |
+| trim_lsb: largest step, 1.62 to 1.98 V, LO running, 2 samples | <= 1.5 mV | 1.472 mV | ss_cold, 1.98 V, sample 2 | met, extracted core |
 | comparator_offset: sigma of 20 samples | <= 2 mV | 0.759 mV | tt | met, schematic |
-| replica_phase_margin (double injection) | >= 60 deg | 68.0 deg | ss_cold (69.0 at ff_hot) | met, extracted core |
-| startup_settle: IF common mode within 10 mV | <= 1000 ns | 549 ns | ss_cold | met, extracted core |
-| if_common_mode, quad held | 0.95 to 1.15 V | 1.054 to 1.060 V | ff_cold, ss_cold | met, extracted core |
+| replica_phase_margin (double injection) | >= 60 deg | 69.0 deg | ff_hot | met, extracted core |
+| startup_settle: IF common mode within 10 mV | <= 1000 ns | 793 ns | ff_hot | met, extracted core |
+| if_common_mode, quad held | 0.95 to 1.15 V | 1.069 to 1.074 V | ff_cold, tt | met, extracted core |
+| model_gain: model against transistors, conversion gain | <= 1 dB | 0.131 dB | tt (0.109 to 0.131) | met, model |
+| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.19 dBm | ff_cold (-3.73 at ff_hot) | met, model |
+| iip3_stretch (stretch) | >= -3 dBm | -6.19 dBm | ff_cold | missed, model |
+| logic_bench: search around the model in d_cosim, 336 checks | 0 failures | 0 | tt | met, model |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
-| replica_copy_error (the project's row): core IF common mode minus replica node | within +-10 mV | 0.91 mV | ff_hot | met, extracted core, nominal devices |
-| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.425 V, 0.477 V | ss_cold, ff_hot | met, extracted core |
-| offset_trim_model, model_gain, iip3, logic_bench | | | | not built (model), pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | not built (flow), pending |
-| stretch rows offset_trim_stretch, iip3_stretch | | | | not built (model) |
+| flow_violations, flow_setup_slack, flow_hold_slack (sky130hd, 20 ns, 5% derate) | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | setup slow, hold fast | met |
+| replica_copy_error (the project's row) | within +-10 mV | 2.98 mV | ss_cold | met, extracted core, nominal devices |
+| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.424 V, 0.479 V | ss_cold, ff_hot | met, extracted core |
 
-The drawn core (2386 um^2, 24.2 x 98.6 um) passes both DRC decks, LVS and
-extraction, and its extracted wiring puts about 27 fF on each pair drain node
-and 21 fF on each IF node. The planted faults (replica amplifier inputs
-swapped, search polarity, one quad finger's gate on the wrong LO phase) are
-caught, 3 of 3.
+The model against the transistors at each corner (conversion gain model /
+transistors, error, IIP3): tt 15.72 / 15.85 dB, 0.131 dB, -5.07 dBm; ss_cold
+17.25 / 17.36 dB, 0.109 dB, -6.15 dBm; ff_hot 13.38 / 13.51 dB, 0.129 dB,
+-3.73 dBm; ff_cold 16.19 / 16.31 dB, 0.120 dB, -6.19 dBm.
 
-The same benches on the schematic (`--schematic`, no wiring loads) and on
-the extracted core, nominal devices, run on commit 3524602:
+The planted faults are caught, 4 of 4: the replica amplifier's inputs swapped
+(if_common_mode), the reference diode drawn as LVT (the model's IIP3 falls to
+-9.2 dBm at ff_cold, because the model takes its pair from the block runs),
+the search's polarity (the Icarus bench) and one quad finger's gate on the
+wrong LO phase (LVS of the core).
 
-| corner | gain (dB) | noise (nV/rtHz) | IF common mode (V) | VLG margin low / high (V) | span at 1.62 V (mV) | step at 1.98 V (mV) |
-|---|---|---|---|---|---|---|
-| tt | 16.47 / 15.86 | 9.74 / 10.45 | 1.059 / 1.059 | 0.789 / 0.711 (both) | 34.72 / 34.72 | 1.214 / 1.214 |
-| ss_cold | 17.86 / 17.40 | 7.58 / 7.98 | 1.060 / 1.060 | 0.425 / 0.895 (both) | 35.37 / 35.37 | 1.216 / 1.216 |
-| ff_hot | 14.34 / 13.48 | 12.62 / 13.92 | 1.058 / 1.058 | 1.203 / 0.477 (both) | 33.43 / 33.43 | 1.201 / 1.201 |
-| ff_cold | 17.04 / 16.30 | 7.56 / 8.22 | 1.054 / 1.054 | 1.052 / 0.628 (both) | 34.09 / 34.09 | 1.162 / 1.162 |
+### The model
 
-Each cell gives schematic / extracted core. The extracted core's wiring costs
-0.5 to 0.9 dB of gain and raises the noise estimate by the same ratio; the
-common mode, VLG and the trim figures do not move.
+model/arclo_mixer.va is event-free and compiled by OpenVAF. At each corner the
+model bench (tools/model.py) takes its parameters from three block runs on
+transistors and none from the chain's conversion gain: the pair's DC sweep
+with the quad held and the IF clamped (gm1, gm3, the sign, and a DC sweep of
+the LO for the quad's switching edge); the pair and quad with a 2.45 GHz tone
+on the gates, the LO running and the IF clamped (the conversion at 2.4 GHz);
+and the whole analog block at code 32 (the coupling from the pins to the
+gates, each DAC bit's current, and with the LO running the IF load from a
+40 MHz test current and the pre-trim offset). It then compares a 2.41 GHz
+transient of the model with one of the transistors over the gain bench's
+window, and runs the two-tone test on the model.
 
-The benches outside CI are recorded in the repository: the crossings
-(`make crossings`, doc/crossings.csv, every row met at the six crossings) and
-the operating points (`make operating`, doc/operating.txt). Both are
-summarised in doc/design_review.rst with the review's cases.
+The IIP3 follows from the pair's sweep alone. The quad and the load are linear
+in the pair's current, so IM3 against the fundamental at the IF is what it is
+at the pair: the intercept at the gates is sqrt(4/3 gm1/|gm3|) of differential
+peak voltage, referred to the pins by the coupling ratio and to 100 ohm. At
+ff_cold (gm1 3.53 mS, gm3 -109 mA/V^3, coupling 0.929) that is -6.0 dBm,
+against -6.2 dBm from the two levels (-35 and -25 dBm) of the two-tone run.
 
 ## Pins
 
@@ -138,47 +153,56 @@ signoff sim signoff/arclo.toml trim --corner ff_hot --at vdd=1.62,1.98 --samples
 ```
 
 Add `--schematic` to simulate the core's schematic instead of its extracted
-layout. `make layout` redraws the core, `make crossings` and `make operating`
-run the records kept outside CI.
+layout. `make layout` redraws the core. `make crossings`, `make operating` and
+`make ranges` run the records kept outside CI (doc/crossings.csv,
+doc/operating.txt, doc/ranges.txt), and `make plots` draws the datasheet's
+plots from the last `make signoff` (it installs matplotlib).
 
 ### CI time
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| cal | 8 | 42.4 |
-| trim | 24 | 27.9 |
-| noise | 4 | 11.8 |
-| gain | 4 | 10.3 |
-| comp | 20 | 3.3 |
-| startup, replica, ifbw, idd | 13 | 2.7 |
-| faults, pytest, logic, layout, arclo_core | | about 3 |
+| trim | 24 | 43.4 |
+| cal | 8 | 32.5 |
+| offset_mc | 48 | 23.1 |
+| noise | 4 | 14.3 |
+| model | 4 | 12.4 |
+| gain | 4 | 11.1 |
+| comp | 20 | 2.9 |
+| startup, replica, ifbw, idd, logic, flow, reset | 17 | 4.6 |
+| faults (the model fault reruns model at 4 corners), pytest, layout, arclo_core | | about 20 |
 
 The runs of each bench add up the time from each one-thread run's deck to its
-log in that CI run; /usr/bin/time gave 101 CPU-minutes of user time for the
-whole of `.ci/run`, 14 minutes of wall time on 8 cores. On 2 cores that is
-about 55 minutes.
+log in that CI run (run under contention, so a little over its CPU time);
+/usr/bin/time gave 165 CPU-minutes of user time for the whole of `.ci/run`, 36
+minutes of wall time on 8 cores, past the 30 minutes aimed at: the faults
+stage alone took 15 minutes. On 2 cores that is about 85 minutes. offset_mc
+costs about 29 CPU-seconds a sample: the load run with the LO running (about
+20 s), the comparator's bisection (8 s) and the search on the model (0.5 s).
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each analog block |
-| top/ | the hard block `arclo`; `arclo_cshort` (analog blocks with the coupling capacitors shorted, for ifbw, noise and the kick bench); the co-simulated search |
+| top/ | the hard block `arclo`; `arclo_analog` (the analog blocks with the code and comparator enable as pins, for the model's block runs and offset_mc); `arclo_cshort` (coupling capacitors shorted, for ifbw, noise and the pair's sweeps); the co-simulated search |
+| model/ | the Verilog-A model (OpenVAF) |
+| flow/ | the search logic through the stock OpenROAD flow (sky130hd, 20 ns, slow and fast corners, 5% derate) |
 | logic/ | the search (`arclo_cal.sv`), its d_cosim wrapper and Icarus benches |
 | layout/ | the gdstk script of the mixer core and its picture |
 | benches/ | plain ngspice decks, one for each figure |
-| tools/ | gm/ID tables from ngspice sweeps (`make gmid`, written to build/gmid), bench measurements, the crossing runner |
+| tools/ | gm/ID tables from ngspice sweeps (`make gmid`, written to build/gmid), bench measurements, the model bench, offset_mc, the logic bench around the model, the crossing runner, the datasheet plots, the area estimate |
 | tests/ | pytest tests; cases/ holds the project's own test decks, faults/ the planted bugs |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/, design/ | configurations for `signoff sim` alone: the crossing corners, and the operating-point benches |
-| doc/ | design review table, comparator figures, crossing and operating records, notes on design failures |
+| doc/ | datasheet, design review table, comparator figures, crossing, operating and range records, notes on design failures |
 
 ## Status
 
-Every transistor row of the specification is met at the four corners, with
-the core extracted, and at the six crossings. The Verilog-A model and its rows
-(offset over the mismatch run, IIP3, model agreement, the search bench around
-the model), the OpenROAD flow and the datasheet are not built yet. Two
-findings of the last review stay open: the load PMOS runs saturated rather
-than in triode, and the replica's own mismatch moves the IF common mode by 16
-to 27 mV sigma. Each stands in `signoff/pending` with its reason.
+Every row of the specification is built and run. The rows are met at the four
+corners with the core extracted, and the transistor rows at the six crossings;
+the stretch row iip3_stretch is not met (-6.2 dBm at ff_cold against -3 dBm;
+it would need degeneration and its noise). Two findings of the reviews stay
+open and stand in `signoff/pending`: the load PMOS runs saturated rather than
+in triode, and the replica's own mismatch moves the IF common mode by 16 to 27
+mV sigma. The datasheet is doc/datasheet.md.

@@ -1,0 +1,146 @@
+# ARCLO datasheet
+
+ARCLO is the I-channel downconversion mixer of a 2.4 GHz direct-conversion receiver, one hard
+block in SKY130. A double-balanced Gilbert cell (LVT NMOS pair and quad) drives PMOS loads whose
+gate voltage comes from a replica of the signal branch, so the IF common mode is held without
+common-mode feedback. A 6-bit current-steering trim DAC nulls the IF offset at power-up, set by a
+successive-approximation search around a StrongARM comparator.
+
+![Conversion gain over IF frequency](gain_if.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| RFP, RFN | input | RF, AC-coupled inside through 2 pF a side, biased inside |
+| LOP, LON | input | LO, DC-coupled to the quad: 0.4 V peak a side around 1.0 V |
+| IFP, IFN | output | IF; rated for 1 pF to VSS each and 20 kohm across |
+| IREF | input | 50 uA into a diode-connected NMOS |
+| CLK | input | 50 MHz calibration clock |
+| RST_N | input | low holds the search; its rise starts it |
+| LOAD | input | high: the DAC takes CODE_IN instead of the search's code |
+| CODE_IN[5:0] | input | code to load |
+| CODE[5:0] | output | the code in use; a higher code lowers V(IFP) - V(IFN) |
+| DONE | output | high once the search has ended, until the next reset |
+
+## Using the block
+
+Apply VDD, IREF and the LO, with the RF input idle at its bias. Hold RST_N low until 1 us after
+VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.79 us at most).
+Then release RST_N. The search frees itself on the second CLK rising edge, decides one bit every
+two cycles and raises DONE on the fourteenth edge, 265 ns after release at 50 MHz. The comparator
+is clocked only while the search runs, so no calibration clock reaches the IF after DONE.
+
+To keep a code across power cycles, read CODE after DONE and later drive it on CODE_IN with LOAD
+high. LOAD is a multiplexer after the search register: it takes effect at once, in reset or after
+DONE, and the searched code returns when LOAD falls.
+
+## Results
+
+Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit 3b228a3.
+"Extracted" means the mixer core is its extracted layout and the other blocks are schematics;
+"schematic" that no drawn block is involved; "model" that the figure comes from the Verilog-A
+model with its parameters from block simulations at that corner. Worst is over the four corners and
+the fixed-seed mismatch samples where a row has them.
+
+| figure | limit | worst | where | from |
+|---|---|---|---|---|
+| conversion gain, RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.51 dB (15.85 at tt, 17.36 at ss_cold) | ff_hot | extracted |
+| IF -3 dB bandwidth, quad held | >= 20 MHz | 27.05 MHz | tt | extracted |
+| input-referred noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.87 nV/rtHz | ff_hot | extracted |
+| IF offset after trim, 2 samples a corner | <= 10 mV | 1.86 mV | ss_cold | extracted |
+| IF offset after trim, 12 samples a corner | <= 10 mV | 2.51 mV | ff_cold | model, fed by extracted |
+| IF offset before trim, 48 samples | reported | -7.9 to 23.4 mV | | extracted (offset_mc's load runs) |
+| calibration time from reset release | <= 320 ns | 265.3 ns | every corner | extracted |
+| supply current, tt, 1.8 V, 27 C | <= 1 mA | 0.485 mA | tt | extracted |
+| trim span each side at 1.62 V, LO running | >= 30 mV | 31.10 mV | ff_hot | extracted |
+| largest trim step, 1.62 to 1.98 V, LO running | <= 1.5 mV | 1.472 mV | ss_cold, 1.98 V | extracted |
+| comparator offset, sigma of 20 samples | <= 2 mV | 0.759 mV | tt | schematic |
+| IIP3, tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.19 dBm (-3.73 at ff_hot) | ff_cold | model |
+| model gain against the transistors | <= 1 dB | 0.131 dB | tt | model and extracted |
+| replica loop phase margin | >= 60 deg | 69.0 deg | ff_hot | extracted |
+| start-up settle of the IF common mode | <= 1000 ns | 793 ns | ff_hot | extracted |
+| IF common mode, quad held | 0.95 to 1.15 V | 1.069 to 1.074 V | | extracted |
+| search bench around the model | 0 failures | 0 of 336 checks | tt | model |
+| search logic after the stock flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | slow, fast | flow |
+| drawn core's own IF bandwidth | >= 20 MHz | 29.08 MHz | ss_cold | extracted |
+
+The stretch rows: IIP3 of -3 dBm is not met (-6.19 dBm); an offset after trim of 5 mV is met
+(2.51 mV on the model).
+
+## Corners
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 105 C | low |
+| ff_cold | ff | 1.98 V | -40 C | low |
+
+Every row also holds at the six crossings (slow and hot at low supply, fast and hot at low supply,
+slow and cold with resistors low, fast and hot with resistors high, and both skewed processes) in
+`make crossings` (doc/crossings.csv, 42 runs, none failed, run at commit 3b228a3's cells).
+
+## Operating range of each input
+
+Each input was swept by `make ranges` (doc/ranges.txt) at the four corners, nominal devices,
+extracted core, on the benches it moves. The limits below are those where every swept row held.
+
+| input | nominal | swept | holds | what limits it | benches |
+|---|---|---|---|---|---|
+| LO common mode | 1.0 V | 0.90 to 1.10 V | 0.90 to 1.06 V | the IF common mode follows the LO common mode plus 73 mV and leaves 1.15 V at 1.10 V (1.175 V at tt) | replica, startup, gain (0.94 and 1.06 V) |
+| LO amplitude, peak a side | 0.4 V | 0.3 to 0.5 V | 0.3 to 0.5 V | gain falls 0.3 dB at 0.3 V; the replica is unmoved | replica, startup, gain |
+| IREF | 50 uA | 40 to 60 uA | 40 to 50 uA | the replica loop's phase margin falls to 52.2 deg at 55 uA and 39.8 deg at 60 uA at ss_cold; the gain falls 0.7 dB at 45 uA | replica, startup, trim and gain (45 and 55 uA) |
+| CLK | 50 MHz | 45.5 to 62.5 MHz | 45.5 to 62.5 MHz | DONE comes 291 ns after release at 45.5 MHz, against 320 ns | cal |
+
+Across the LO common-mode range the VLG margins stay 0.41 V or more, the phase margin 67 deg or
+more and the replica's copy error within 3.2 mV. The IF common mode is 1.07 V at the nominal LO.
+
+## The model
+
+model/arclo_mixer.va is an event-free Verilog-A model (OpenVAF) with the transconductor and its
+cubic term, a tanh switching function of the LO, the IF load and pole, the IF common mode, the
+pre-trim offset, the DAC's current for each bit and the comparator with its offset. Its parameters
+come, at each corner, from three block simulations on transistors (tools/model.py):
+
+- the pair's DC sweep with the IF clamped and the quad held gives gm1 and gm3, and with the gates
+  held apart a DC sweep of the LO gives the quad's switching edge;
+- the pair and quad with a 2.45 GHz tone on the gates, the LO running and the IF clamped give the
+  conversion at 2.4 GHz;
+- the whole analog block at code 32 gives the coupling from the RF pins to the gates (.ac), each
+  DAC bit's current (quad held), and with the LO running the IF load (from a 40 MHz test current)
+  and the pre-trim offset.
+
+The IIP3 follows from the first alone: the switching and the load are linear in the pair's
+current, so the intercept at the gates is sqrt(4/3 gm1/|gm3|), referred to the pins through the
+coupling ratio. At ff_cold that gives -6.0 dBm against the two-tone run's -6.2 dBm. The model
+matches magnitude and sign; the RF path's phase (about 80 degrees at 2.41 GHz) and the RF input's
+admittance (0.16 dB at the bench's 50 ohm) are not modelled.
+
+![Two-tone test](twotone.png)
+
+## Trim DAC
+
+The DAC steers 63 units of 0.155 uA between IFP and IFN. With the LO running, both devices of a
+quad pair conduct at each crossing and lower the IF resistance to 0.74 to 0.84 of its held value,
+so the span and step are quoted in operation (the trim bench scales its held sweep by a run with
+the LO running).
+
+![Trim DAC transfer, quad held](trim.png)
+
+![IF offset before and after trim](offset.png)
+
+## Area and power
+
+| part | area | source |
+|---|---|---|
+| mixer core (arclo_core, drawn) | 2386 um^2 (24.2 x 98.6 um) | signoff, drawn layout |
+| bias, input network, replica, trim DAC, comparator | about 19,200 um^2 | estimate: device area times the drawn core's 2.79, MIM plates as drawn (tools/area.py) |
+| search logic (arclo_cal) | 910 um^2 of cells, 945 um^2 with taps, 70 cells | stock OpenROAD flow, sky130hd (flow/) |
+
+The analog supply current is 0.49 mA at tt. The logic draws 50 uW at the slow corner and 73 uW at
+the fast corner at 50 MHz with OpenSTA's default activity, from the flow's power report; it runs
+only during the search.
+
+![Mixer core layout](arclo_core.png)

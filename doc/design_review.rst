@@ -303,7 +303,8 @@ Figures quoted here come from the runs named beside them.
      - With the LO running, both devices of a quad pair conduct at each
        crossing and join IFP to IFN, so the IF resistance falls to 0.74
        (ff_hot) to 0.84 (ss_cold) of its held value. The trim bench held the
-       quad. In operation, the span at 1.62 V was 25.1 mV at ff_hot and 27.8
+       quad (0.72 to 0.85 at the crossings). In operation, the span at 1.62 V
+       was 25.1 mV at ff_hot and 27.8
        mV at tt (nominal), under the 30 mV the specification asks; the
        step was 0.80 to 1.00 mV. Seen first in the logic bench's step around
        the model (0.935 mV at tt against 1.18 mV held).
@@ -313,9 +314,10 @@ Figures quoted here come from the runs named beside them.
        trim_lsb are judged in operation and the held figures are printed
        beside them. The DAC master has 72 units instead of 92 (0.155 uA a
        unit). With that alone the largest step with mismatch reached 1.60 mV
-       (ss_cold, 1.98 V), so every DAC unit (DAC, master, replica share and
-       level shift) grew from 0.6/11.4 um to 1.05/20 um, about 1.4% sigma in
-       current. In operation the span is 31.1 mV at least and the largest
+       (ss_cold, 1.98 V), so the DAC's and the master's units grew from
+       0.6/11.4 um to 1.05/20 um, about 1.4% sigma in current. The replica's
+       DAC share and level-shift units stay 0.6/11.4 um: at 1.05/20 um the
+       extra gate load on VBP took start-up to 973 ns at ss_cold. In operation the span is 31.1 mV at least and the largest
        step 1.47 mV at most over 2 samples a corner (trim runs of 08:20,
        signoff sim at 1.62 and 1.98 V).
      - rows trim_range, trim_lsb (load_ratio printed); design review run
@@ -408,6 +410,37 @@ Figures quoted here come from the runs named beside them.
        transistors' (0.16 dB).
      - None: inside the 1 dB row; the datasheet says so.
      - row model_gain
+   * - R5-12
+     - moderate
+     - The trim rows scale the held sweep by one span ratio taken with the LO
+       running. A review run of the same sample (ss_cold, 1.98 V, sample 2) in
+       a fresh deck gave a running 31 to 32 step of 1.306 mV, 0.735 of the
+       held step, against the span ratio 0.831; the same run's offset was
+       17.4 mV from the CI run's run 2, although a small deck kept its
+       mismatch draws across alterparam and reset.
+     - Not resolved: the running steps at the major carries are not measured
+       yet, and the offset difference is not explained. Listed in
+       signoff/pending (trim_running_steps). The running 31 to 32 step itself,
+       1.306 mV, is under 1.5 mV; the other steps were not run.
+     - signoff/pending
+   * - R5-13
+     - minor
+     - Keeping the replica's units at 0.6/11.4 um against the DAC's 1.05/20 um
+       widened replica_copy_error at the crossings from 0.49 to 1.17 mV to
+       -1.43 to 2.49 mV, and the level shift grew with the unit current from
+       about 51 to 65 mV, so the IF common mode rose 12 to 19 mV; the
+       replica's comments still give the old 50 mV and 2 uA.
+     - None for the rows (within +-10 mV and 0.95 to 1.15 V); the comments
+       are to be brought up to date with the next change of the cell.
+     - rows replica_copy_error, if_common_mode
+   * - R5-14
+     - minor
+     - The larger VBP gate load (about 17 pF against 7.5 pF) slowed start-up
+       to 793 ns at the corners and 850 ns at ss_hot_low_supply, against
+       1000 ns; the DAC unit's V_SD - V_dsat at 1.62 V is no longer recorded
+       (estimated 40 mV at the top of the range).
+     - None yet: the rows hold; the saturation margin is to be recorded.
+     - row startup_settle; make crossings
 
 Load, unit current and step at every corner and crossing
 --------------------------------------------------------

@@ -202,7 +202,10 @@ costs about 29 CPU-seconds a sample: the load run with the LO running (about
 Every row of the specification is built and run. The rows are met at the four
 corners with the core extracted, and the transistor rows at the six crossings;
 the stretch row iip3_stretch is not met (-6.2 dBm at ff_cold against -3 dBm;
-it would need degeneration and its noise). Two findings of the reviews stay
+it would need degeneration and its noise). Findings of the reviews stay
 open and stand in `signoff/pending`: the load PMOS runs saturated rather than
 in triode, and the replica's own mismatch moves the IF common mode by 16 to 27
-mV sigma. The datasheet is doc/datasheet.md.
+mV sigma. A third, from the review of the trim DAC change, is that the trim
+rows take every step with the LO running by one span ratio, which a review run
+at one carry did not bear out (trim_running_steps). The datasheet is
+doc/datasheet.md.

@@ -27,7 +27,8 @@ successive-approximation search around a StrongARM comparator.
 ## Using the block
 
 Apply VDD, IREF and the LO, with the RF input idle at its bias. Hold RST_N low until 1 us after
-VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.79 us at most).
+VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.79 us at the
+corners and 0.85 us at the worst crossing).
 Then release RST_N. The search frees itself on the second CLK rising edge, decides one bit every
 two cycles and raises DONE on the fourteenth edge, 265 ns after release at 50 MHz. The comparator
 is clocked only while the search runs, so no calibration clock reaches the IF after DONE.
@@ -123,9 +124,11 @@ admittance (0.16 dB at the bench's 50 ohm) are not modelled.
 ## Trim DAC
 
 The DAC steers 63 units of 0.155 uA between IFP and IFN. With the LO running, both devices of a
-quad pair conduct at each crossing and lower the IF resistance to 0.74 to 0.84 of its held value,
+quad pair conduct at each crossing and lower the IF resistance to 0.72 to 0.85 of its held value,
 so the span and step are quoted in operation (the trim bench scales its held sweep by a run with
-the LO running).
+the LO running). Taking every step by that one ratio is an open finding of the review: a
+review run found the running step at the 31 to 32 carry at 0.735 of the held step, against a
+span ratio of 0.831 at that sample, and the steps with the LO running are not yet measured.
 
 ![Trim DAC transfer, quad held](trim.png)
 

@@ -31,7 +31,8 @@ XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
 XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
 
 * DAC common-mode share
-* 8 DAC units, a quarter of the 31.5 units that the DAC puts on each IF side
+* 8 units, a quarter of the 31.5 units that the DAC puts on each IF side; 0.6/11.4 um as the
+* level shift's, about 5% above the DAC's own unit (copy error -1.2 to 3.0 mV in CI)
 XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
 XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
 XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
@@ -42,9 +43,11 @@ XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=
 XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
 
 * level shift
-* The loop holds the replica node 50 mV above the LO common mode. The shift's current is 17 DAC
-* units mirrored into the sink, and 17 more units return it to the replica node, so the replica
-* sees no net current whatever the unit current is.
+* The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.069 to
+* 1.074 V in CI). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
+* return it to the replica node, so the replica sees no net current whatever the unit current is.
+* These units keep the old 0.6/11.4 um: at the DAC's 1.05/20 um their gate load on VBP took
+* start-up to 973 ns at ss_cold. At the same VBP they carry about 5% more than a DAC unit.
 XR1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
 XR2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
 XR3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
@@ -79,9 +82,9 @@ XS14 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.1
 XS15 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
 XS16 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
 XS17 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
-XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 uA diode; L 2 against CLM
+XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.7 uA diode (17 units); L 2 against CLM
 XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSD
-XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: 51 mV at 17 units
+XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: about 65 mV at 17 units
 
 * first stage
 XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ 2 bias fingers: 12.5 uA

@@ -318,8 +318,8 @@ Figures quoted here come from the runs named beside them.
        0.6/11.4 um to 1.05/20 um, about 1.4% sigma in current. The replica's
        DAC share and level-shift units stay 0.6/11.4 um: at 1.05/20 um the
        extra gate load on VBP took start-up to 973 ns at ss_cold. In operation the span is 31.1 mV at least and the largest
-       step 1.47 mV at most over 2 samples a corner (trim runs of 08:20,
-       signoff sim at 1.62 and 1.98 V).
+       step 1.47 mV at most over 2 samples a corner (CI run of 3b228a3;
+       doc/failures/trim_running_load.rst).
      - rows trim_range, trim_lsb (load_ratio printed); design review run
        record below
    * - R5-2
@@ -694,6 +694,19 @@ Runs outside CI
 on the benches each moves, at the four corners, on the cells of commit 12b6463
 (doc/ranges.txt, failures included); doc/datasheet.md gives the ranges that
 hold. ``make operating`` was rerun on the same cells (doc/operating.txt).
+
+The planted model fault was chosen by ``signoff sim`` of the model bench on a
+scratch configuration whose schematic folder held one slipped cell: the pair's
+gate feeds taken from the string's lower tap (the pair turned off, no figure),
+the reference diode with 16 fingers (tails at half current: IIP3 -6.04 dBm at
+tt and -7.11 at ff_cold, gain 11.0 dB at tt, both still within limits) and the
+reference diode drawn as LVT (IIP3 -7.38 dBm at tt and -9.21 at ff_cold: kept,
+tests/faults/bias_reference_lvt.patch). The DAC change was sized by
+``signoff sim signoff/arclo.toml trim --corner tt,ss_cold,ff_hot,ff_cold
+--at vdd=1.62,1.98 --samples 2`` on each try of
+doc/failures/trim_running_load.rst, and the running step at 1.62 V by
+``signoff sim signoff/arclo.toml logic --corner tt,ss_cold,ff_hot,ff_cold
+--at vdd=1.62,1.98`` (lsb_mv 0.80 to 0.94 mV at 92 units).
 
 Besides the crossings and the operating points above, these runs chose sizes or
 settings and were made once, outside CI:

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges plots
+.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges triode plots
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -84,6 +84,17 @@ ranges: setup all layout
 	   for sweep in lo_cm lo_cm_gain lo_amp iref iref_trim clock; do echo "## $$sweep"; \
 	   grep -h -E '^(replica|startup|gain|trim|cal) |^row ' build/ranges/$$sweep.log; done ) > doc/ranges.txt
 	@cat doc/ranges.txt
+
+# least triode current of the load PMOS at 1.98 V over its largest at 1.62 V, at the four corners,
+# outside CI; records doc/triode_ratio.txt from each run's log, whose lines the summary would cut
+TRIODE_CORNERS := tt,ss_cold,ff_hot,ff_cold
+triode: setup
+	mkdir -p build
+	signoff sim design/arclo_operating.toml triode_ratio --corner $(TRIODE_CORNERS) --schematic --out build/triode -j 4 > build/triode.log
+	@( echo "# Written by 'make triode' from design/arclo_operating.toml and benches/triode_ratio.sp."; \
+	   for corner in $$(echo $(TRIODE_CORNERS) | tr , ' '); do \
+	   grep -E '^(ratio_|parallel_|note: )' build/triode/spec/triode_ratio/$$corner/run.log | sed "s/^/$$corner /"; done ) > doc/triode_ratio.txt
+	@cat doc/triode_ratio.txt
 
 # datasheet plots from the last signoff run of signoff/arclo.toml (model and offset_mc runs),
 # outside CI

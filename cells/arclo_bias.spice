@@ -3,15 +3,15 @@
 .subckt arclo_bias VDD VSS IREF VBN VBP IVG
 
 * reference diode
-* 8 fingers of 3/1 um, 6.25 uA each, one instance a finger as in the tails: gm/ID 12 to 14
-Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref7 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
-Xref8 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one 3/1 um finger at 6.25 uA, as a tail finger
+* 8 fingers of 9/3 um, 6.25 uA each, one instance a finger as in the tails: gm/ID 12 to 14
+Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref4 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref5 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref6 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref7 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
+Xref8 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
 
 * tail bias filter
 Xfilter IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ VBN carries no DC current: isolates the tail gates only
@@ -24,7 +24,7 @@ Cvbn VBN VSS 20f
 Xvg_follower vg_drain VBN vg_source VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ W/L 3 at 6.2 uA: one Xref finger's density
 Xvg_resistor vg_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20.8 k: 6.2 uA
 Xvg_diode vg_drain vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ L 2 for the mirror's match
-Xvg_mirror IVG vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8:5 of the diode, about 10 uA into the string
+Xvg_mirror IVG vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.8 pd=36.6 ps=45.8 $ 16:5 of the diode, about 20 uA into the string: at 10 uA the gate bias took 800 ns to charge the coupling capacitors at ss_cold
 Civg IVG VSS 10f
 
 * trim DAC master current
@@ -33,7 +33,7 @@ Civg IVG VSS 10f
 * 56% is a fixed copy of IREF, so the step holds over resistor corners.
 Xdac_follower VBP VBN dac_source VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 nf=2 ad=1.363 as=2.726 pd=9.98 ps=19.96 $ W/L 2.35 at 4.9 uA: one Xref finger's density
 Xdac_resistor dac_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 26.2 k: 4.9 uA, the 1/R_poly share
-Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one Xref finger: 6.25 uA, the fixed share
+Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one Xref finger: 6.25 uA, the fixed share
 Cvbp VBP VSS 10f
 
 * trim DAC master

@@ -2,7 +2,7 @@
 .subckt arclo_core VDD VSS RFGP RFGN LOP LON IFP IFN VBN VLG
 
 * tails
-* 56 fingers of the bias diode's 3/1 um: 162 uA a side at V_DS 0.24 V, gm/ID 12 to 14
+* 56 fingers of the bias diode's 9/3 um: 162 uA a side at V_DS 0.24 V, gm/ID 12 to 14
 XTA1 src VBN VSS arclo_core_tail4 $ four tail fingers
 XTA2 src VBN VSS arclo_core_tail4 $ four tail fingers
 XTA3 src VBN VSS arclo_core_tail4 $ four tail fingers
@@ -41,14 +41,14 @@ XQ41 IFP LON dn VSS arclo_core_quad4 $ four quad fingers
 XQ42 IFP LON dn VSS arclo_core_quad4 $ four quad fingers
 
 * load devices: four replica units a side
-XLP1 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit; W 5 keeps the four saturated at 1.62 V, L 1 keeps their r_o at 32 k or more
-XLP2 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLP3 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLP4 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLN1 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLN2 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLN3 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
-XLN4 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ replica unit
+XLP1 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit; W/L 5 keeps the four saturated at 1.62 V, 45 um^2 for the common mode's mismatch
+XLP2 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLP3 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLP4 IFP VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLN1 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLN2 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLN3 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
+XLN4 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
 
 * load resistors
 XRP VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ 10.9 k: the PMOS keeps 36% of the load current at ff_cold, 30% or more everywhere
@@ -62,10 +62,10 @@ XRN VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XRP
 
 * four tail fingers
 .subckt arclo_core_tail4 D G VSS
-X1 D G VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ the bias diode's finger; areas shared along the row
-X2 D G VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ as X1
-X3 D G VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ as X1
-X4 D G VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ as X1
+X1 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ the bias diode's finger; 27 um^2 for the tails' copy error against the replica
+X2 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
+X3 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
+X4 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
 .ends arclo_core_tail4
 
 * four pair fingers

@@ -6,41 +6,37 @@ XRCP LOP locm VSS sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 k: loads each LO 
 XRCN LON locm VSS sky130_fd_pr__res_high_po w=0.35 l=107 $ as XRCP
 XCCM locm VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF: pole at 3 MHz with the two 100 k, far below the LO
 
-* replica branch: a quarter of one core branch, finger for finger as in the core
-* 7 of the tails' 56 fingers over two tails, 4 of the 16 pair fingers, 2 fingers of each quad device
-* on the LO itself, so its pair sees the core's average drain voltage
-XBT1 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT2 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT3 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT4 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT5 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT6 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBT7 rs VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.435 as=0.466 pd=3.29 ps=3.525 $ one tail finger: 7 of the core's 56
-XBP1 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
-XBP2 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
-XBP3 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
-XBP4 rd VG rs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ one pair finger: 4 of the core's 32
-XBQP1 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LOP: 2 of XQ1's 8
-XBQP2 rnode LOP rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LOP: 2 of XQ1's 8
-XBQN1 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LON: 2 of XQ2's 8
-XBQN2 rnode LON rd VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ one quad finger on LON: 2 of XQ2's 8
-XBL rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of the core's eight load units
-XBR1 VDD rl1 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ four core load resistors in series
-XBR2 rl1 rl2 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
-XBR3 rl2 rl3 VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
-XBR4 rl3 rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XBR1
+* replica branch: one whole core branch, finger for finger as in the core
+* A quarter branch with one load unit let the replica's own mismatch move the IF common mode by a
+* sigma of 25 to 41 mV; a whole branch halves that, and the core's larger tail and load fingers do the rest.
+* Half the quad fingers sit on each LO phase, so the pair sees the core's average drain voltage.
+XBT1 rs VBN VSS arclo_replica_tail4 $ four tail fingers: 28 of the core's 56
+XBT2 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBT3 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBT4 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBT5 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBT6 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBT7 rs VBN VSS arclo_replica_tail4 $ four tail fingers
+XBP1 rd VG rs VSS arclo_replica_pair4 $ four pair fingers: 16 of the core's 32
+XBP2 rd VG rs VSS arclo_replica_pair4 $ four pair fingers
+XBP3 rd VG rs VSS arclo_replica_pair4 $ four pair fingers
+XBP4 rd VG rs VSS arclo_replica_pair4 $ four pair fingers
+XBQP1 rnode LOP rd VSS arclo_replica_quad4 $ four quad fingers on LOP: 8 of XQ1's 8
+XBQP2 rnode LOP rd VSS arclo_replica_quad4 $ four quad fingers on LOP
+XBQN1 rnode LON rd VSS arclo_replica_quad4 $ four quad fingers on LON: 8 of XQ2's 8
+XBQN2 rnode LON rd VSS arclo_replica_quad4 $ four quad fingers on LON
+XBL1 rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ the core's load unit, four as a core side
+XBL2 rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as XBL1
+XBL3 rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as XBL1
+XBL4 rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ as XBL1
+XBR VDD rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ the core's load resistor
 
 * DAC common-mode share
-* 8 units, a quarter of the 31.5 units that the DAC puts on each IF side; 0.6/11.4 um as the
-* level shift's, about 5% above the DAC's own unit (copy error -1.2 to 3.0 mV in CI)
-XU1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU5 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU6 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU7 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
-XU8 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit
+* 30 units of 0.6/11.4 um, each about 5% above the DAC's own unit: the 31.5 units that the DAC
+* puts on each IF side
+XU1 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
+XU2 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
+XU3 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
 
 * level shift
 * The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.069 to
@@ -82,27 +78,68 @@ XS14 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.1
 XS15 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
 XS16 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
 XS17 shift_gate VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit feeding the shift mirror
-XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.7 uA diode (17 units); L 2 against CLM
-XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XSD
+XSD shift_gate shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2.7 uA diode (17 units); 32 um^2: at 2 um^2 the pair's mismatch moved the common mode by 5.8 mV
+XSI rsh shift_gate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XSD
 XSR rnode rsh VSS sky130_fd_pr__res_high_po w=0.35 l=26.5 $ 25 k: about 65 mV at 17 units
+XCSR rsh rnode sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF across XSR: keeps the resistor and the input's gate out of the loop above 6 MHz
 
 * first stage
-XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ 2 bias fingers: 12.5 uA
-XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2 $ inputs near 1.0 V; L 1 for offset
-XA2 a2 rsh atail VSS sky130_fd_pr__nfet_01v8 w=4.33 l=1 nf=1 ad=1.26 as=1.26 pd=9.2 ps=9.2 $ as XA1
-XA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, LVT for headroom at 1.62 V
-XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XA3
+XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one bias finger: 6.25 uA, so gm1 keeps the loop's crossing below the VLG pole
+XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=8.66 l=2 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ inputs near 1.0 V; 17 um^2 for offset, which moves the common mode one to one
+XA2 a2 rsh atail VSS sky130_fd_pr__nfet_01v8 w=8.66 l=2 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ as XA1
+XA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, LVT for headroom at 1.62 V; 8 um^2 for offset
+XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XA3
 
 * second stage
-XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18 $ 4 times XA4 at 4 times its current: no systematic offset
-XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.6 pd=13.2 ps=19.7 $ 4 bias fingers: 25 uA
+XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.3 ps=75 $ 16 times XA4 at 16 times its current: no systematic offset
+XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 nf=8 ad=10.44 as=11.75 pd=76.6 ps=86.4 $ 8 bias fingers: 50 uA, so the VLG pole and the zero stay above 20 MHz at ff_hot
 
 * Miller compensation
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 67 deg or more over corners and crossings (double injection)
-XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 k nulling resistor: 5 um gave 31 deg at ff_hot
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 73 deg or more over corners, the LO crossing and IREF 45 to 55 uA
+XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=3 $ 2.8 k nulling resistor, 1/gm of XA5 at ss_cold: more left a zero that lifted the crossing to 50 MHz there
 
 * estimated wire loads
-CWR rnode VSS 10f
+CWR rnode VSS 20f
 CWA a2 VSS 5f
 CWO AMPO VSS 5f
 .ends arclo_replica
+
+* Every finger is its own instance, as in the core.
+
+* four tail fingers
+.subckt arclo_replica_tail4 D G VSS
+X1 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ the core's tail finger
+X2 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
+X3 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
+X4 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ as X1
+.ends arclo_replica_tail4
+
+* four pair fingers
+.subckt arclo_replica_pair4 D G S VSS
+X1 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ the core's pair finger
+X2 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1
+X3 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1
+X4 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1
+.ends arclo_replica_pair4
+
+* four quad fingers
+.subckt arclo_replica_quad4 D G S VSS
+X1 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ the core's quad finger
+X2 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ as X1
+X3 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ as X1
+X4 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ as X1
+.ends arclo_replica_quad4
+
+* ten DAC-share units
+.subckt arclo_replica_units10 D G VDD
+X1 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 5% above a DAC unit at the same VBP
+X2 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X3 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X4 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X5 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X6 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X7 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X8 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X9 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X10 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+.ends arclo_replica_units10

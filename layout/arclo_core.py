@@ -15,12 +15,12 @@ QUAD_FINGERS = 8         # each of XQ1 .. XQ4; a multiple of 4
 QUAD_FINGER_W = 3.0
 QUAD_L = 0.15
 TAIL_FINGERS = 28        # each of XTA and XTB
-TAIL_FINGER_W = 3.0
-TAIL_L = 1.0
+TAIL_FINGER_W = 9.0
+TAIL_L = 3.0
 TAIL_ROWS = 4
 LOAD_UNITS = 4           # a side: XLP1 .. XLP4, XLN1 .. XLN4
-LOAD_W = 5.0
-LOAD_L = 1.0
+LOAD_W = 15.0
+LOAD_L = 3.0
 RES_W = 1.41             # a kit width of res_high_po
 RES_L = 46.0             # each of XRP and XRN
 RES_SEGMENTS = 1         # strips a resistor: each more adds a head (2% of R) that the replica's copy lacks
@@ -334,6 +334,20 @@ def ring(d, box, kind):
     return {"bottom": met1[0], "top": met1[1], "left": met1[2], "right": met1[3]}
 
 
+def tap_strip(d, x0, x1, y0):
+    """p+ tap across a ring from side to side, with its contacts clear of the sides' own."""
+    y1 = y0 + TAP
+    d.rect("tap", x0, y0, x1, y1)
+    d.rect("psdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
+    centre = (TAP - LICON) // 2
+    d.cuts("licon", (x0 + TAP + 170, y0 + centre, x1 - TAP - 170, y0 + centre + LICON), LICON, LICON_SPACE)
+    d.cuts("mcon", (x0 + TAP + 190, y0 + centre, x1 - TAP - 190, y0 + centre + MCON), MCON, MCON_SPACE)
+    inset_li = (TAP - RING_LI) // 2
+    inset_m1 = (TAP - RING_MET1) // 2
+    d.rect("li", x0, y0 + inset_li, x1, y1 - inset_li)
+    d.rect("met1", x0, y0 + inset_m1, x1, y1 - inset_m1)
+
+
 def bus_to_ring(d, bus, ring_met1):
     """Stretch a met2 bus sideways to a ring's met1 side and drop a via there."""
     x0, y0, x1, y1 = bus
@@ -511,10 +525,19 @@ def draw(path):
     load_rows, load_sides = load_pattern()
 
     # stack from the bottom: tails, pair, quad inside the p+ ring; loads in the n-well; resistors
-    tails = finger_block(d, "tails", 0, below({"bottom"}), um(TAIL_L), um(TAIL_FINGER_W), tail_rows,
-                         tail_sides, {"bottom": "VBN"}, [["src", "VSS"]] * TAIL_ROWS,
-                         lvt=False, pmos=False, dummy_side="bottom")
-    y = tails["bbox"][3] + BLOCK_GAP + below({"top", "bottom"})
+    # tails in two blocks, each with a tap strip above it: no diffusion 15 um from a tap (LU.2)
+    half = TAIL_ROWS // 2
+    tail_blocks, strips = [], []
+    y = below({"bottom"})
+    for part in range(2):
+        block = finger_block(d, f"tails {part + 1}", 0, y, um(TAIL_L), um(TAIL_FINGER_W),
+                             tail_rows[part * half:(part + 1) * half], tail_sides, {"bottom": "VBN"},
+                             [["src", "VSS"]] * half, lvt=False, pmos=False, dummy_side="bottom")
+        tail_blocks.append(block)
+        strip_y = block["bbox"][3] + RING_CLEAR
+        strips.append(strip_y)
+        y = strip_y + TAP + RING_CLEAR + below({"bottom"})
+    y = strips[-1] + TAP + RING_CLEAR + below({"top", "bottom"})
     pair = finger_block(d, "pair", 0, y, um(PAIR_L), um(PAIR_FINGER_W), [pair_strips], pair_sides,
                         {"top": "RFGP", "bottom": "RFGN"}, [["dp", "src", "dn"]],
                         lvt=True, pmos=False, dummy_side="top")
@@ -523,11 +546,13 @@ def draw(path):
                         {"top": "LOP", "bottom": "LON"},
                         [["IFP", "IFN", "dp", "dn"], ["dp", "dn", "IFP", "IFN"]],
                         lvt=True, pmos=False, dummy_side="top")
-    inner = [b["bbox"] for b in (tails, pair, quad)]
+    inner = [b["bbox"] for b in tail_blocks + [pair, quad]]
     p_box = (min(b[0] for b in inner) - RING_CLEAR - TAP, min(b[1] for b in inner) - RING_CLEAR - TAP,
              max(b[2] for b in inner) + RING_CLEAR + TAP, max(b[3] for b in inner) + RING_CLEAR + TAP)
     p_ring = ring(d, p_box, "p")
-    print("  p+ ring around the NMOS devices, tied to VSS")
+    for strip_y in strips:
+        tap_strip(d, p_box[0], p_box[2], strip_y)
+    print(f"  p+ ring around the NMOS devices and {len(strips)} tap strips across the tails, tied to VSS")
 
     # loads in the n-well ring, 1 um of substrate between the well and the p+ ring
     n_bottom = p_box[3] + BLOCK_GAP + 180
@@ -546,9 +571,19 @@ def draw(path):
                                n_ring["top"])
 
     # supplies: tail sources to the p+ ring, load sources to the n+ ring
-    for bus in tails["buses"]["VSS"]:
+    for bus in [b for block in tail_blocks for b in block["buses"]["VSS"]]:
         bus_to_ring(d, bus, p_ring["left"])
         bus_to_ring(d, bus, p_ring["right"])
+
+    # the two tail combs joined on met3 beside the src trunk
+    pads = []
+    for block in tail_blocks:
+        comb = block["combs"]["bottom"]
+        centre_y = down((comb[1] + comb[3]) // 2)
+        d.rect("met1", -SIDE_TRUNK - 160, centre_y - 160, -SIDE_TRUNK + 160, centre_y + 160)
+        d.via(-SIDE_TRUNK, centre_y)
+        pads.append(d.rect("met2", -SIDE_TRUNK - 160, centre_y - 160, -SIDE_TRUNK + 160, centre_y + 160))
+    trunk(d, -SIDE_TRUNK, pads[0][1] + 60, pads[-1][3] - 60, pads)
     for bus in loads["buses"]["VDD"]:
         bus_to_ring(d, bus, n_ring["left"])
         bus_to_ring(d, bus, n_ring["right"])
@@ -568,14 +603,15 @@ def draw(path):
         high = max(b[3] for b in quad["buses"][net])
         low = min(b[1] for b in pair["buses"][net])
         trunk(d, x, low, high, quad["buses"][net] + pair["buses"][net])
-    low = min(b[1] for b in tails["buses"]["src"])
+    tail_src = [b for block in tail_blocks for b in block["buses"]["src"]]
+    low = min(b[1] for b in tail_src)
     high = max(b[3] for b in pair["buses"]["src"])
-    trunk(d, 0, low, high, tails["buses"]["src"] + pair["buses"]["src"])
+    trunk(d, 0, low, high, tail_src + pair["buses"]["src"])
 
     # ports
     d.label("VSS", p_ring["bottom"])
     d.label("VDD", n_ring["top"])
-    d.label("VBN", tails["combs"]["bottom"])
+    d.label("VBN", tail_blocks[0]["combs"]["bottom"])
     d.label("RFGP", pair["combs"]["top"])
     d.label("RFGN", pair["combs"]["bottom"])
     d.label("LOP", quad["combs"]["top"])

@@ -37,11 +37,12 @@ Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 
 Cvbp VBP VSS 10f
 
 * trim DAC master
-* 72 separate copies of the DAC unit carry 11.2 uA, 0.155 uA a unit. With the LO running the quad's
-* crossings bring the IF resistance to 0.74 to 0.83 of its held value, and 92 copies left the span
-* in operation at 1.62 V near 25 mV at ff_hot; 72 place it between the 30 mV span and the 1.5 mV
-* step at every corner. One wide multi-finger device would not do: the kit scales its corner
-* threshold shift by 1/W, which moved the mirror ratio by 7% at ss_cold.
+* 69 separate copies of the DAC unit carry the master current, about 0.15 uA a unit. With the LO
+* running the quad's crossings bring the IF resistance to 0.73 to 0.83 of its held value. With the
+* reference and the fixed share at 9/3 um, 72 copies left the span in operation at 30.1 mV at
+* ff_hot; 69 place it about 5% over 30 mV there and the step about 5% under 1.5 mV at ss_cold,
+* 1.98 V. One wide multi-finger device would not do: the kit scales its corner threshold shift
+* by 1/W, which moved the mirror ratio by 7% at ss_cold.
 Xmaster1 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster2 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster3 VDD VBP arclo_bias_master4 $ four DAC units
@@ -59,7 +60,7 @@ Xmaster14 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster15 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster16 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster17 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster18 VDD VBP arclo_bias_master4 $ four DAC units
+Xmaster18 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one DAC unit, the 69th
 
 .ends arclo_bias
 

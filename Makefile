@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges triode plots
+.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges triode mismatch plots
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -95,6 +95,18 @@ triode: setup
 	   for corner in $$(echo $(TRIODE_CORNERS) | tr , ' '); do \
 	   grep -E '^(ratio_|parallel_|note: )' build/triode/spec/triode_ratio/$$corner/run.log | sed "s/^/$$corner /"; done ) > doc/triode_ratio.txt
 	@cat doc/triode_ratio.txt
+
+# each device group's part of the IF common mode's sigma, from threshold and sheet-resistance
+# sensitivities at the four corners, outside CI; records doc/cm_mismatch.txt
+MISMATCH_CORNERS := tt,ss_cold,ff_hot,ff_cold
+mismatch: setup
+	$(PYTHON) tools/cm_mismatch_deck.py benches/cm_mismatch.sp
+	mkdir -p build
+	signoff sim design/arclo_operating.toml cm_mismatch --corner $(MISMATCH_CORNERS) --schematic --out build/cm_mismatch -j 4 > build/cm_mismatch.log
+	@( echo "# Written by 'make mismatch' from tools/cm_mismatch_deck.py, benches/cm_mismatch.sp and design/arclo_operating.toml (schematic, nominal devices); each figure is one group's sigma in mV."; \
+	   for corner in $$(echo $(MISMATCH_CORNERS) | tr , ' '); do \
+	   grep -E '^[a-z_]+ = ' build/cm_mismatch/spec/cm_mismatch/$$corner/run.log | sed "s/^/$$corner /"; done ) > doc/cm_mismatch.txt
+	@cat doc/cm_mismatch.txt
 
 # datasheet plots from the last signoff run of signoff/arclo.toml (model and offset_mc runs),
 # outside CI

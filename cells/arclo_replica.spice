@@ -95,7 +95,7 @@ XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 p
 XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 nf=8 ad=10.44 as=11.75 pd=76.6 ps=86.4 $ 8 bias fingers: 50 uA, so the VLG pole and the zero stay above 20 MHz at ff_hot
 
 * Miller compensation
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 73 deg or more over corners, the LO crossing and IREF 45 to 55 uA
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 64 deg or more over corners, the LO crossing and IREF 45 to 55 uA
 XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=3 $ 2.8 k nulling resistor, 1/gm of XA5 at ss_cold: more left a zero that lifted the crossing to 50 MHz there
 
 * estimated wire loads

@@ -8,7 +8,11 @@ reviewed as landed, with runs outside CI (cases R3-1 to R3-8), and the repair
 that followed, which changed the load and the DAC's bias, was read and run by
 a reviewer who had no part in it (cases R4-n). The model, its benches and the
 DAC change that the model's runs brought out (cases R5-n) were read by a
-reviewer who had no part in them. Each finding below names its
+reviewer who had no part in them. The built specification was then run
+outside the project on the landed cells (cases R6-n), and the work orders that
+followed were read against the lock and the project (cases R7-n); the cases
+taken up so far are listed, and the others stay open for the work that
+follows. Each finding below names its
 fix, or the reason for none, and the row, bench or run that covers it.
 Figures quoted here come from the runs named beside them.
 
@@ -441,6 +445,142 @@ Figures quoted here come from the runs named beside them.
        (estimated 40 mV at the top of the range).
      - None yet: the rows hold; the saturation margin is to be recorded.
      - row startup_settle; make crossings
+   * - R6-1
+     - serious
+     - The replica's own mismatch set the IF common mode open loop. Over the
+       12 fixed-seed samples of the startup bench the sigma was 32, 41, 25 and
+       29 mV at tt, ss_cold, ff_hot and ff_cold, and the mean + 3 sigma
+       reached 1.203 V at ss_cold against 1.15 V. The replica was a quarter
+       branch with one 5/1 um load unit and seven 3/1 um tail fingers, and the
+       loop copies each relative current error into the IF through about
+       1.55 V.
+     - The contributions were taken by sensitivity (make mismatch, table
+       below): the replica's load unit and tails dominated, then the core's
+       loads and tails, the level-shift mirror and the amplifier. The replica
+       is now one whole branch, the tail fingers and the reference diode's
+       are 9/3 um and the load units 15/3 um (same W/L, nine and three times
+       the area), the amplifier's inputs 17 um^2, its mirror 8 um^2 and the
+       level-shift mirror 32 um^2. The loop was re-compensated for the larger
+       gates (R6-6 below), the gate-bias string runs at 20 uA for start-up,
+       and the DAC master has 69 units to hold the trim span. The common
+       mode's sigma is now 8.3, 10.4, 6.7 and 7.5 mV in CI's draw (startup
+       bench, schematic around the extracted core, signoff sim of commit
+       5dbc4ae's cells), the copy error's 8.4, 10.5, 7.1 and 8.0 mV.
+     - rows if_common_mode (12 samples, mean +- 3 sigma, four corners) and
+       replica_copy_error_sigma (12 samples, sigma <= 15 mV); make mismatch
+       (doc/cm_mismatch.txt)
+   * - R6-2
+     - serious (specification)
+     - A triode PMOS load cannot hold the IF common mode near 1.05 V over
+       1.62 to 1.98 V at a fixed branch current: the least current it
+       carries in triode at 1.98 V exceeds the most it carries at 1.62 V
+       with VLG at 0.15 V.
+     - None possible; the loads stay saturated LVT PMOS units in parallel
+       with res_high_po. Three attempts, by make triode (benches/triode_ratio.sp,
+       doc/triode_ratio.txt), each a ratio above 1 at ss_cold: the triode
+       PMOS alone, 1.42 to 1.46 for W/L 5 at L 1 to 4 (1.70 to 1.75 with V_SD
+       0.1 V inside the edge); in parallel with the core's res_high_po, 1.98;
+       with the IF node at the row's edges (0.95 V at 1.62 V, 1.15 V at
+       1.98 V), 1.10 to 1.12. The triode wording is listed as out of reach
+       with its best figure, 1.10.
+     - signoff/pending (load_triode); make triode
+   * - R6-3
+     - moderate
+     - The trim rows scale the held sweep by one running ratio; measured
+       directly, the 31 to 32 step at ss_cold, 1.98 V, sample 2 was
+       1.4895 mV against a reported 1.472.
+     - Open: the rows are to be judged on levels measured with the LO
+       running. Listed in signoff/pending (trim_running_steps).
+     - signoff/pending
+   * - R6-4, R6-5, R6-7
+     - moderate, moderate, minor
+     - No two-tone run on transistors; CI over 30 minutes; a systematic
+       pre-trim offset of 1.73 mV on the extracted core.
+     - Open: taken up by the work that follows (a two-tone make target, a
+       shorter model fault, the drawn replica, DAC and comparator).
+     - .ci/run's wall time
+   * - R6-6 (replica)
+     - minor
+     - The replica loop's phase margin was taken only with the quad held,
+       and at ss_cold it fell to 52 deg at IREF 55 uA.
+     - A row at the LO crossing (LOP and LON at the LO common mode). With
+       the whole-branch replica's larger gates the loop was re-compensated:
+       1 pF across the level-shift resistor, the second stage at 50 uA, a
+       2.8 k nulling resistor and the first stage at 6.25 uA
+       (doc/failures/replica_gate_load.rst). Phase margin 64.2 deg or more
+       at the four corners, held and at the crossing, for IREF 45 to 55 uA
+       (signoff sim of the replica bench, schematic, --at iref=45u,50u,55u
+       and --at lo_amp=0.4,0); recorded again by make ranges.
+     - rows replica_phase_margin and replica_phase_margin_crossing; make
+       ranges (doc/ranges.txt)
+   * - R7-5
+     - serious
+     - A sampled copy-error row asking every sample for +-10 mV passes a
+       sigma of 10 mV only about 1% of the time over 12 samples.
+     - The sampled row replica_copy_error_sigma takes the statistic sigma;
+       the nominal +-10 mV row stays. Its limit is 15 mV, the sigma the
+       common mode is designed for, not the 10 mV the reading proposed: the
+       design reaches 10.5 mV at ss_cold in CI's draw.
+     - row replica_copy_error_sigma
+
+Common mode with mismatch
+-------------------------
+
+Each group's part of the IF common mode's sigma, from the shift of the common
+mode when the group's thresholds (or sheet resistance) move together, scaled
+by the kit's matching constant over the device area and by the square root of
+the group's count (tools/cm_mismatch_deck.py writes benches/cm_mismatch.sp;
+``make mismatch`` runs it at the four corners, schematic, nominal devices).
+The landed column is the same deck's groups on the cells of commit 56b35f8
+(``signoff sim design/arclo_operating.toml cm_mismatch --corner
+tt,ss_cold,ff_hot,ff_cold --schematic`` in a worktree of that commit); the
+new column is doc/cm_mismatch.txt. Figures in mV, tt / ss_cold / ff_hot /
+ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - landed (quarter replica, 3/1 and 5/1 um)
+     - whole-branch replica, 9/3 and 15/3 um
+   * - replica load PMOS
+     - 16.2 / 22.4 / 10.6 / 12.2
+     - 3.0 / 4.4 / 1.9 / 2.2
+   * - replica tails
+     - 15.3 / 17.6 / 12.7 / 15.9
+     - 3.1 / 3.8 / 2.4 / 3.1
+   * - core load PMOS
+     - 5.7 / 7.9 / 3.7 / 4.3
+     - 2.1 / 3.1 / 1.3 / 1.5
+   * - core tails
+     - 5.4 / 6.1 / 4.5 / 5.6
+     - 2.2 / 2.6 / 1.7 / 2.2
+   * - level-shift mirror (both devices)
+     - 5.3 / 5.8 / 4.8 / 5.7
+     - 0.8 / 0.9 / 0.6 / 0.8
+   * - amplifier mirror (both devices)
+     - 3.3 / 3.6 / 3.1 / 3.2
+     - 1.7 / 1.8 / 1.6 / 1.5
+   * - amplifier inputs (both devices)
+     - 2.3 / 2.3 / 2.3 / 2.3
+     - 1.1 / 1.1 / 1.1 / 1.1
+   * - load resistors, replica and core
+     - 1.4 / 0.9 / 1.8 / 1.9
+     - 2.1 / 1.5 / 2.7 / 2.7
+   * - pairs, quads, DAC share, shift units, bias
+     - 1.8 / 1.9 / 1.7 / 1.6
+     - 0.8 / 0.9 / 0.8 / 0.7
+   * - all groups (root sum of squares)
+     - 24.7 / 31.1 / 18.7 / 22.5
+     - 6.1 / 7.6 / 5.1 / 5.8
+   * - sampled sigma, 12 samples (CI's draw)
+     - 32 / 41 / 25 / 29
+     - 8.3 / 10.4 / 6.7 / 7.5
+
+A second draw of the landed cells (--seed 1) gave 25, 31, 19 and 23 mV, near
+the sensitivities; twelve samples fix a sigma only to about 20%. The load
+resistors now weigh more because the replica's single resistor matches the
+core's two, where the quarter replica had four in series.
 
 Load, unit current and step at every corner and crossing
 --------------------------------------------------------
@@ -546,6 +686,14 @@ DAC's step settles over 30 ns (1.5 clock periods) to its decision, 4.9 time
 constants, and over the 10 ns half period 1.6 time constants. The kick of the
 comparator's own evaluation leaves 0.10 to 0.24 mV at the next decision
 (benches/kick.sp, D-2).
+
+After the whole-branch replica (R6-1) ``make operating`` ran again, on the
+cells of commit 5dbc4ae with the DAC master of 69 units, and doc/operating.txt
+holds that run; the table above is the earlier circuit's. The PMOS carries
+39.2% of the load current at ff_cold and 42.5 to 73.5% elsewhere, the tails'
+V_DS - V_dsat is 0.086 V (ss_hot_low_supply) to 0.149 V, R_eff is 4.34 to
+5.35 kohm a side and the step without mismatch 1.34 to 1.57 mV held (the
+trim rows take it with the LO running). The pair carries 167 to 170 uA a side.
 
 Crossings
 ---------

@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN_CORE_UM2 = 2385.8   # arclo_core as drawn (signoff, layout/arclo_core.py)
-CORE_FACTOR = 2.79        # drawn core over its devices' own area, printed below
+DRAWN_CORE_UM2 = 8153.2   # arclo_core as drawn (signoff, layout/arclo_core.py)
+CORE_FACTOR = 2.86        # drawn core over its devices' own area, printed below
 
 
 def device_area(line):

@@ -14,11 +14,11 @@ comparator.
     |                   |   |
  arclo_bias --VBN, VBP, VG string current
     |                   |   |--> LO common mode + 50 mV = replica target
-    |     arclo_replica: 1:4 copy of one branch (tail, pair, quad on the LO, load unit, DAC share)
+    |     arclo_replica: one whole branch of the core (tail, pair, quad on the LO, 4 load units, R_L, DAC share)
     |                    two-stage Miller amplifier drives VLG
     |                                        | VLG
  RFP RFN -> arclo_rfin (MIM C_c, res_high_po) -> arclo_core: LVT pair, tails, LVT quad,
-                                                  loads = 4 LVT PMOS units (VLG) // 10.9 k  ==> IFP IFN
+                                                  loads = 4 LVT PMOS 15/3 (VLG) // 10.9 k  ==> IFP IFN
             arclo_trimdac (6 bit; I_u = 44% dVt/R_poly + 56% copy of IREF) ==> IFP IFN   (1 pF, 20 k)
             arclo_comp (StrongARM + SR latch, clock gated by COMP_EN) <== IFP IFN
  CLK RST_N LOAD CODE_IN -> arclo_cal (SAR, one bit every two cycles) -> CODE[5:0], DONE
@@ -28,6 +28,21 @@ The mixer core (arclo_core: tails, pair, quad and loads) is drawn
 (layout/arclo_core.py, picture in doc/arclo_core.png) and passes DRC, LVS and
 extraction; every bench that includes the core simulates its extracted
 netlist. The other blocks are simulated from their schematics.
+
+The loads are saturated LVT PMOS devices in parallel with res_high_po, not
+the triode PMOS loads that the specification names. A triode PMOS cannot hold
+the IF common mode near 1.05 V over 1.62 to 1.98 V at a fixed branch current:
+the least current it carries in triode at 1.98 V is 1.42 to 1.46 times the most
+it carries at 1.62 V at ss_cold, whatever its W/L, and still 1.10 times with
+the common mode at the edges of its 0.95 to 1.15 V window (`make triode`,
+doc/triode_ratio.txt). The triode wording is listed as out of reach in
+signoff/pending.
+
+The replica is one whole branch of the core, device for device. Its own
+mismatch against the core's moves the IF common mode open loop, so the tail
+fingers are 9/3 um and the load units 15/3 um for area; the common mode's
+sigma over mismatch is 7 to 10 mV, and `make mismatch` (doc/cm_mismatch.txt)
+gives each device group's part of it.
 
 ![arclo_core layout](doc/arclo_core.png)
 
@@ -153,9 +168,10 @@ signoff sim signoff/arclo.toml trim --corner ff_hot --at vdd=1.62,1.98 --samples
 ```
 
 Add `--schematic` to simulate the core's schematic instead of its extracted
-layout. `make layout` redraws the core. `make crossings`, `make operating` and
-`make ranges` run the records kept outside CI (doc/crossings.csv,
-doc/operating.txt, doc/ranges.txt), and `make plots` draws the datasheet's
+layout. `make layout` redraws the core. `make crossings`, `make operating`,
+`make ranges`, `make mismatch` and `make triode` run the records kept outside
+CI (doc/crossings.csv, doc/operating.txt, doc/ranges.txt, doc/cm_mismatch.txt,
+doc/triode_ratio.txt), and `make plots` draws the datasheet's
 plots from the last `make signoff` (it installs matplotlib).
 
 ### CI time
@@ -202,10 +218,8 @@ costs about 29 CPU-seconds a sample: the load run with the LO running (about
 Every row of the specification is built and run. The rows are met at the four
 corners with the core extracted, and the transistor rows at the six crossings;
 the stretch row iip3_stretch is not met (-6.2 dBm at ff_cold against -3 dBm;
-it would need degeneration and its noise). Findings of the reviews stay
-open and stand in `signoff/pending`: the load PMOS runs saturated rather than
-in triode, and the replica's own mismatch moves the IF common mode by 16 to 27
-mV sigma. A third, from the review of the trim DAC change, is that the trim
-rows take every step with the LO running by one span ratio, which a review run
-at one carry did not bear out (trim_running_steps). The datasheet is
-doc/datasheet.md.
+it would need degeneration and its noise). Two items stand in
+`signoff/pending`: the specification's triode loads, out of reach as above,
+and the trim rows, which still take every step with the LO running by one
+span ratio that a review run at one carry did not bear out
+(trim_running_steps). The datasheet is doc/datasheet.md.

@@ -121,9 +121,25 @@ admittance (0.16 dB at the bench's 50 ohm) are not modelled.
 
 ![Two-tone test](twotone.png)
 
+## Loads and the IF common mode
+
+Each IF node is loaded by four LVT PMOS units of 15/3 um, saturated, in parallel with a 10.9 kohm
+res_high_po. The specification names triode PMOS loads, and that wording is not met: a triode
+PMOS cannot hold the common mode near 1.05 V from 1.62 to 1.98 V at a fixed branch current. At
+ss_cold the least current a PMOS carries in triode at 1.98 V is 1.42 to 1.46 times the most it
+carries at 1.62 V with its gate at 0.15 V, whatever its W/L, and 1.10 times with the common mode
+at the edges of its window (`make triode`, doc/triode_ratio.txt, schematic).
+
+The units' gate voltage VLG comes from a replica of one whole branch of the core (28 tail
+fingers, 16 pair fingers, 8 quad fingers on each LO phase, four load units and the load resistor),
+whose node a two-stage amplifier holds about 65 mV above the LO's common mode. The replica copies
+the core open loop, so its own mismatch moves the IF common mode; the tail fingers (9/3 um) and the
+load units are sized for it. `make mismatch` (doc/cm_mismatch.txt) gives each device group's part
+of the common mode's sigma.
+
 ## Trim DAC
 
-The DAC steers 63 units of 0.155 uA between IFP and IFN. With the LO running, both devices of a
+The DAC steers 63 units of about 0.15 uA between IFP and IFN. With the LO running, both devices of a
 quad pair conduct at each crossing and lower the IF resistance to 0.72 to 0.85 of its held value,
 so the span and step are quoted in operation (the trim bench scales its held sweep by a run with
 the LO running). Taking every step by that one ratio is an open finding of the review: a

@@ -85,28 +85,26 @@ ranges: setup all layout
 	   grep -h -E '^(replica|startup|gain|trim|cal) |^row ' build/ranges/$$sweep.log; done ) > doc/ranges.txt
 	@cat doc/ranges.txt
 
-# least triode current of the load PMOS at 1.98 V over its largest at 1.62 V, at the four corners,
-# outside CI; records doc/triode_ratio.txt from each run's log, whose lines the summary would cut
-TRIODE_CORNERS := tt,ss_cold,ff_hot,ff_cold
-triode: setup
+# A design record at the four corners, outside CI, from each run's own log (the summary cuts long
+# lines): $(1) bench of design/arclo_operating.toml, $(2) lines kept, $(3) record, $(4) its title.
+RECORD_CORNERS := tt,ss_cold,ff_hot,ff_cold
+define design_record
 	mkdir -p build
-	signoff sim design/arclo_operating.toml triode_ratio --corner $(TRIODE_CORNERS) --schematic --out build/triode -j 4 > build/triode.log
-	@( echo "# Written by 'make triode' from design/arclo_operating.toml and benches/triode_ratio.sp."; \
-	   for corner in $$(echo $(TRIODE_CORNERS) | tr , ' '); do \
-	   grep -E '^(ratio_|parallel_|note: )' build/triode/spec/triode_ratio/$$corner/run.log | sed "s/^/$$corner /"; done ) > doc/triode_ratio.txt
-	@cat doc/triode_ratio.txt
+	signoff sim design/arclo_operating.toml $(1) --corner $(RECORD_CORNERS) --schematic --out build/$(1) -j 4 > build/$(1).log
+	@( echo "$(4)"; for corner in $$(echo $(RECORD_CORNERS) | tr , ' '); do \
+	   grep -E '$(2)' build/$(1)/spec/$(1)/$$corner/run.log | sed "s/^/$$corner /"; done ) > $(3)
+	@cat $(3)
+endef
 
-# each device group's part of the IF common mode's sigma, from threshold and sheet-resistance
-# sensitivities at the four corners, outside CI; records doc/cm_mismatch.txt
-MISMATCH_CORNERS := tt,ss_cold,ff_hot,ff_cold
+# least triode current of the load PMOS at 1.98 V over its largest at 1.62 V; doc/triode_ratio.txt
+triode: setup
+	$(call design_record,triode_ratio,^(ratio_|parallel_|note: ),doc/triode_ratio.txt,# Written by 'make triode' from design/arclo_operating.toml and benches/triode_ratio.sp.)
+
+# each device group's part of the IF common mode's sigma in mV, from threshold and sheet-resistance
+# sensitivities on nominal devices; doc/cm_mismatch.txt
 mismatch: setup
 	$(PYTHON) tools/cm_mismatch_deck.py benches/cm_mismatch.sp
-	mkdir -p build
-	signoff sim design/arclo_operating.toml cm_mismatch --corner $(MISMATCH_CORNERS) --schematic --out build/cm_mismatch -j 4 > build/cm_mismatch.log
-	@( echo "# Written by 'make mismatch' from tools/cm_mismatch_deck.py, benches/cm_mismatch.sp and design/arclo_operating.toml (schematic, nominal devices); each figure is one group's sigma in mV."; \
-	   for corner in $$(echo $(MISMATCH_CORNERS) | tr , ' '); do \
-	   grep -E '^[a-z_]+ = ' build/cm_mismatch/spec/cm_mismatch/$$corner/run.log | sed "s/^/$$corner /"; done ) > doc/cm_mismatch.txt
-	@cat doc/cm_mismatch.txt
+	$(call design_record,cm_mismatch,^[a-z_]+ = ,doc/cm_mismatch.txt,# Written by 'make mismatch' from tools/cm_mismatch_deck.py and benches/cm_mismatch.sp (schematic; nominal devices); each figure is one group's sigma in mV.)
 
 # datasheet plots from the last signoff run of signoff/arclo.toml (model and offset_mc runs),
 # outside CI

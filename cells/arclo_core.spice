@@ -2,7 +2,7 @@
 .subckt arclo_core VDD VSS RFGP RFGN LOP LON IFP IFN VBN VLG
 
 * tails
-* 56 fingers of the bias diode's 9/3 um: 162 uA a side at V_DS 0.24 V, gm/ID 12 to 14
+* 56 fingers of the bias diode's 9/3 um: 168 uA a side at V_DS 0.23 to 0.26 V, W/L 3 at 6 uA a finger
 XTA1 src VBN VSS arclo_core_tail4 $ four tail fingers
 XTA2 src VBN VSS arclo_core_tail4 $ four tail fingers
 XTA3 src VBN VSS arclo_core_tail4 $ four tail fingers
@@ -70,7 +70,7 @@ X4 D G VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps
 
 * four pair fingers
 .subckt arclo_core_pair4 D G S VSS
-X1 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ 10 uA a finger: gm/ID about 16 at ff_hot
+X1 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ 10.5 uA a finger: gm/ID about 16 at ff_hot
 X2 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1
 X3 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1
 X4 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.826 $ as X1

@@ -463,9 +463,9 @@ Figures quoted here come from the runs named beside them.
        level-shift mirror 32 um^2. The loop was re-compensated for the larger
        gates (R6-6 below), the gate-bias string runs at 20 uA for start-up,
        and the DAC master has 69 units to hold the trim span. The common
-       mode's sigma is now 8.3, 10.4, 6.7 and 7.5 mV in CI's draw (startup
-       bench, schematic around the extracted core, signoff sim of commit
-       5dbc4ae's cells), the copy error's 8.4, 10.5, 7.1 and 8.0 mV.
+       mode's sigma is now 8.3, 10.4, 6.7 and 7.5 mV in CI's draw (signoff sim
+       of the startup bench with --schematic on commit 5dbc4ae's cells), the
+       copy error's 8.4, 10.5, 7.1 and 8.0 mV (replica bench, extracted core).
      - rows if_common_mode (12 samples, mean +- 3 sigma, four corners) and
        replica_copy_error_sigma (12 samples, sigma <= 15 mV); make mismatch
        (doc/cm_mismatch.txt)
@@ -688,7 +688,7 @@ comparator's own evaluation leaves 0.10 to 0.24 mV at the next decision
 (benches/kick.sp, D-2).
 
 After the whole-branch replica (R6-1) ``make operating`` ran again, on the
-cells of commit 5dbc4ae with the DAC master of 69 units, and doc/operating.txt
+cells of commit f72c42e, and doc/operating.txt
 holds that run; the table above is the earlier circuit's. The PMOS carries
 39.2% of the load current at ff_cold and 42.5 to 73.5% elsewhere, the tails'
 V_DS - V_dsat is 0.086 V (ss_hot_low_supply) to 0.149 V, R_eff is 4.34 to

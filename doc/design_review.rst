@@ -719,6 +719,16 @@ ns (ss_hot_low_supply), an IF bandwidth of 25.0 MHz and a noise estimate of
 table below is the earlier run on commit eeb6822, before the DAC change; its
 trim, start-up and common-mode figures are superseded.
 
+After the whole-branch replica (R6-1, R6-6) ``make crossings`` ran again, on
+the cells of commit f72c42e (only comments changed since), and
+doc/crossings.csv now holds that run: all 42 runs gave their figures and every
+figure meets its row's limit (labelled by reading each record). The worst are
+a phase margin of 63.5 deg (ff_hot_low_supply), a start-up settle of 642.6 ns
+(ss_cold_res_low), a span in operation of 31.5 mV at 1.62 V
+(ff_hot_low_supply), a largest step of 1.19 mV (sf_typical), an IF bandwidth
+of 24.0 MHz and a noise estimate of 14.2 nV/rtHz (ff_hot_res_high), an IF
+common mode of 1.060 to 1.091 V and a copy error of 0.39 to 4.22 mV.
+
 .. list-table::
    :header-rows: 1
 

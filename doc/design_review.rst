@@ -849,9 +849,11 @@ Runs outside CI
 ---------------
 
 ``make ranges`` swept the LO common mode, the LO amplitude, IREF and the clock
-on the benches each moves, at the four corners, on the cells of commit 12b6463
-(doc/ranges.txt, failures included); doc/datasheet.md gives the ranges that
-hold. ``make operating`` was rerun on the same cells (doc/operating.txt).
+on the benches each moves, at the four corners, on the cells of commit f72c42e
+(doc/ranges.txt, failures included; the earlier run was on commit 12b6463);
+doc/datasheet.md gives the ranges that hold. ``make operating``, ``make
+mismatch`` and ``make triode`` were run on the same cells (doc/operating.txt,
+doc/cm_mismatch.txt, doc/triode_ratio.txt).
 
 The planted model fault was chosen by ``signoff sim`` of the model bench on a
 scratch configuration whose schematic folder held one slipped cell: the pair's
@@ -889,6 +891,25 @@ settings and were made once, outside CI:
      - ``signoff sim signoff/arclo.toml replica --corner C`` on copies with
        MIM 31 to 54 um and res_high_po 5 to 15 um
      - 5.8 pF with 6.5 kohm chosen (R4-1); 5 um gave 31 deg at ff_hot
+   * - whole-branch replica: second stage, nulling resistor, first-stage
+       current, level-shift bypass, a 20 k feed to the core's load gates
+     - ``signoff sim signoff/arclo.toml replica --corner
+       tt,ss_cold,ff_hot,ff_cold --schematic`` (with ``--at iref=45u,55u``)
+       on copies of the project with each change
+       (doc/failures/replica_gate_load.rst)
+     - second stage 25 uA: 59 to 89 deg over corners with 4.7 k; 50 uA with
+       6.5 k: -27 deg at ss_cold; 50 uA with 2.8 k: 73 to 96 deg at IREF 45
+       and 55 uA; the 20 k feed dropped (2 deg at 50 uA)
+   * - gate-bias string at 10 against 20 uA
+     - ``signoff sim signoff/arclo.toml startup --corner
+       tt,ss_cold,ff_hot,ff_cold --schematic --samples 0`` on each copy
+     - start-up 1010 against 632 ns at ss_cold
+   * - DAC master 72 against 69 units (tails at 9/3 um)
+     - ``signoff sim signoff/arclo.toml trim --corner ss_cold,ff_hot`` (two
+       samples)
+     - span 30.11 against 31.37 mV at ff_hot, largest step 1.364 against
+       1.333 mV at ss_cold, 1.98 V (another draw of the samples, since the
+       instance count moved)
    * - cal step limit 30 against 20 ps
      - ``signoff sim`` of the cal bench at tt, nominal devices, with each step
        limit

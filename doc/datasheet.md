@@ -81,22 +81,22 @@ The stretch rows: IIP3 of -3 dBm is not met (-6.19 dBm); an offset after trim of
 
 Every row also holds at the six crossings (slow and hot at low supply, fast and hot at low supply,
 slow and cold with resistors low, fast and hot with resistors high, and both skewed processes) in
-`make crossings` (doc/crossings.csv, 42 runs, none failed, run at commit 3b228a3's cells).
+`make crossings` (doc/crossings.csv, 42 runs, none failed, run at commit f72c42e's cells).
 
 ## Operating range of each input
 
 Each input was swept by `make ranges` (doc/ranges.txt) at the four corners, nominal devices,
-extracted core, on the benches it moves. The limits below are those where every swept row held.
+extracted core, on the benches it moves, on the cells of commit f72c42e. The limits below are those where every swept row held.
 
 | input | nominal | swept | holds | what limits it | benches |
 |---|---|---|---|---|---|
-| LO common mode | 1.0 V | 0.90 to 1.10 V | 0.90 to 1.06 V | the IF common mode follows the LO common mode plus 73 mV and leaves 1.15 V at 1.10 V (1.175 V at tt) | replica, startup, gain (0.94 and 1.06 V) |
-| LO amplitude, peak a side | 0.4 V | 0.3 to 0.5 V | 0.3 to 0.5 V | gain falls 0.3 dB at 0.3 V; the replica is unmoved | replica, startup, gain |
-| IREF | 50 uA | 40 to 60 uA | 40 to 50 uA | the replica loop's phase margin falls to 52.2 deg at 55 uA and 39.8 deg at 60 uA at ss_cold; the gain falls 0.7 dB at 45 uA | replica, startup, trim and gain (45 and 55 uA) |
+| LO common mode | 1.0 V | 0.90 to 1.10 V | 0.90 to 1.06 V (0.91 to 1.04 V at 3 sigma of mismatch) | the IF common mode follows the LO common mode plus 67 to 73 mV and leaves 1.15 V at 1.10 V (1.173 V at tt); its 3 sigma of mismatch is up to 31 mV | replica, startup, gain (0.94 and 1.06 V) |
+| LO amplitude, peak a side | 0.4 V | 0.3 to 0.5 V | 0.3 to 0.5 V | gain falls 0.3 dB at 0.3 V at tt and ff_hot; the replica is unmoved | replica, startup, gain |
+| IREF | 50 uA | 40 to 60 uA | 45 to 55 uA | every swept row holds; at 40 and 60 uA only the replica and start-up were swept, and the phase margin is 60.5 deg at 60 uA at ss_cold | replica, startup, trim and gain (45 and 55 uA) |
 | CLK | 50 MHz | 45.5 to 62.5 MHz | 45.5 to 62.5 MHz | DONE comes 291 ns after release at 45.5 MHz, against 320 ns | cal |
 
-Across the LO common-mode range the VLG margins stay 0.41 V or more, the phase margin 67 deg or
-more and the replica's copy error within 3.2 mV. The IF common mode is 1.07 V at the nominal LO.
+Across the LO common-mode range the VLG margins stay 0.38 V or more, the phase margin 63.7 deg
+or more and the replica's copy error within 5.3 mV. The IF common mode is 1.07 V at the nominal LO.
 
 ## The model
 

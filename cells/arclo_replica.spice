@@ -39,8 +39,8 @@ XU2 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
 XU3 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
 
 * level shift
-* The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.069 to
-* 1.074 V in CI). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
+* The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.070 to
+* 1.075 V on average over mismatch in CI). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
 * return it to the replica node, so the replica sees no net current whatever the unit current is.
 * These units keep the old 0.6/11.4 um: at the DAC's 1.05/20 um their gate load on VBP took
 * start-up to 973 ns at ss_cold. At the same VBP they carry about 5% more than a DAC unit.

@@ -463,9 +463,9 @@ Figures quoted here come from the runs named beside them.
        level-shift mirror 32 um^2. The loop was re-compensated for the larger
        gates (R6-6 below), the gate-bias string runs at 20 uA for start-up,
        and the DAC master has 69 units to hold the trim span. The common
-       mode's sigma is now 8.3, 10.4, 6.7 and 7.5 mV in CI's draw (signoff sim
-       of the startup bench with --schematic on commit 5dbc4ae's cells), the
-       copy error's 8.4, 10.5, 7.1 and 8.0 mV (replica bench, extracted core).
+       mode's sigma is now 9.6, 11.7, 8.3 and 9.2 mV and the copy error's
+       8.4, 10.5, 7.1 and 8.0 mV (the clean-clone CI run of commit c0c857a,
+       extracted core); the mean + 3 sigma reaches 1.111 V at ss_cold.
      - rows if_common_mode (12 samples, mean +- 3 sigma, four corners) and
        replica_copy_error_sigma (12 samples, sigma <= 15 mV); make mismatch
        (doc/cm_mismatch.txt)
@@ -497,8 +497,13 @@ Figures quoted here come from the runs named beside them.
      - No two-tone run on transistors; CI over 30 minutes; a systematic
        pre-trim offset of 1.73 mV on the extracted core.
      - Open: taken up by the work that follows (a two-tone make target, a
-       shorter model fault, the drawn replica, DAC and comparator).
-     - .ci/run's wall time
+       shorter model fault, the drawn replica, DAC and comparator). The
+       model fault is now also missed: with the 9/3 um reference the slip no
+       longer takes the IIP3 below -8 dBm and its model runs ran past their
+       time limit, so the clean-clone CI run of c0c857a took 66 minutes and
+       204 CPU-minutes (doc/failures/fault_model_reference.rst); listed in
+       signoff/pending.
+     - .ci/run's wall time; signoff/pending
    * - R6-6 (replica)
      - minor
      - The replica loop's phase margin was taken only with the quad held,
@@ -575,7 +580,8 @@ ff_cold.
      - 6.1 / 7.6 / 5.1 / 5.8
    * - sampled sigma, 12 samples (CI's draw)
      - 32 / 41 / 25 / 29
-     - 8.3 / 10.4 / 6.7 / 7.5
+     - 9.6 / 11.7 / 8.3 / 9.2 (extracted core, CI run of c0c857a);
+       8.3 / 10.4 / 6.7 / 7.5 (schematic core)
 
 A second draw of the landed cells (--seed 1) gave 25, 31, 19 and 23 mV, near
 the sensitivities; twelve samples fix a sigma only to about 20%. The load

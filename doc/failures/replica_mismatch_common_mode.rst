@@ -20,6 +20,7 @@ fingers, 8 quad fingers on each LO phase, four load units and the core's load
 resistor). The tail fingers (and the reference diode's) are 9/3 um and the load
 units 15/3 um, at the same W/L, so both sides' threshold errors fall by 3; the
 amplifier's inputs are 17 um^2, its mirror 8 um^2 and the level-shift mirror
-32 um^2. The sigma is now 8.3, 10.4, 6.7 and 7.5 mV in CI's draw and the sum of
-the sensitivities 6.1, 7.6, 5.1 and 5.8 mV. The cost is 128 uA of supply
-current and the core's area, 8153 against 2386 um^2.
+32 um^2. In the clean-clone CI run of commit c0c857a (extracted core) the
+sigma is 9.6, 11.7, 8.3 and 9.2 mV; the sum of the sensitivities is 6.1, 7.6,
+5.1 and 5.8 mV (schematic). The cost is supply current, 0.656 against
+0.485 mA at tt, and the core's area, 8153 against 2386 um^2.

@@ -1,0 +1,20 @@
+The model fault after the tail change
+=====================================
+
+The planted fault bias_reference_lvt (the reference diode drawn as LVT) was
+caught by the iip3 row: with 3/1 um fingers it took the model's IIP3 to
+-9.2 dBm at ff_cold. With the reference and the tails at 9/3 um it is no longer
+caught (clean-clone CI run of commit c0c857a): the starved pair (gm1 0.3 to
+0.55 mS against 2.7 to 3.7 mS) gave -5.6 dBm at ff_hot, and at tt, ss_cold and
+ff_cold the model's two-tone run did not finish in 20 minutes.
+
+The pair-sweep IIP3 of such a starved pair, sqrt(4/3 gm1/|gm3|) referred to the
+pins, is about -7 dBm at tt, so the row would not fail even with the runs
+finished. Milder slips moved it less (signoff sim of the model bench on
+copies): the reference with 16 fingers -7.41 and -7.44 dBm at ff_cold and
+ss_cold, its fingers at 9/1 um -7.24 and -7.15 dBm, the gate-bias resistor
+halved -6.07 dBm, the gate-bias diode as nfet_01v8 -6.12 dBm at ff_cold.
+
+Not fixed yet: the fault stays in, listed in signoff/pending as a miss
+(arclo:faults:bias_reference_lvt), until the model fault is aimed at a short
+bench that moves a model figure.

@@ -48,10 +48,15 @@ gives each device group's part of it.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 3b228a3,
-with an empty HOME: SIGNOFF PASS on both configurations, 24 of 24 rows of
-signoff/arclo.toml and 2 of 2 of signoff/arclo_core.toml, faults 4 of 4 (36
-minutes of wall time on 8 cores, 165 CPU-minutes of user time). The mixer core
+Figures from `signoff run` in `.ci/run` on a clean clone of commit c0c857a,
+with an empty HOME: 26 of 26 rows of signoff/arclo.toml met, and faults 2 of 3
+caught there. The model fault (the reference diode drawn as LVT) is no longer
+caught and is listed in signoff/pending (doc/failures/fault_model_reference.rst),
+so that run ended SIGNOFF FAIL and, with the miss listed, ends SIGNOFF OPEN.
+signoff/arclo_core.toml, which that run did not reach, passed in `signoff run`
+on the same layout (2 of 2, fault 1 of 1). The run took 66 minutes of wall time
+on 8 cores and 204 CPU-minutes of user time, 20 minutes of it in the model
+fault's runs that did not finish. The mixer core
 is the extracted layout with its wiring capacitance in every bench that
 includes it ("extracted core"); the other blocks are schematics. "Model" rows
 come from the Verilog-A model, its parameters from block simulations on the
@@ -62,42 +67,50 @@ has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 15.85 dB | tt | met, extracted core |
-| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.51 dB | ff_hot (17.36 at ss_cold) | met, extracted core |
-| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 27.05 MHz | tt | met, extracted core |
-| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 29.08 MHz | ss_cold | met, extracted |
-| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.87 nV/rtHz | ff_hot | met, extracted core |
-| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 1.86 mV | ss_cold sample 2 | met, extracted core |
-| offset_pretrim: IF offset before trim (reported) | none | -7.08 to 16.02 mV | 8 samples | reported, extracted core |
-| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.51 mV | ff_cold sample 5 | met, model fed by the extracted core |
-| offset_trim_stretch (stretch) | <= 5 mV | 2.51 mV | ff_cold sample 5 | met, model |
+| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 16.22 dB | tt | met, extracted core |
+| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.76 dB | ff_hot (17.95 at ss_cold) | met, extracted core |
+| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 25.00 MHz | ss_cold | met, extracted core |
+| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 26.77 MHz | ss_cold | met, extracted |
+| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.93 nV/rtHz | ff_hot | met, extracted core |
+| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 2.52 mV | ss_cold sample 2 | met, extracted core |
+| offset_pretrim: IF offset before trim (reported) | none | -7.34 to 7.85 mV | 8 samples | reported, extracted core |
+| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.67 mV | ss_cold sample 5 | met, model fed by the extracted core |
+| offset_trim_stretch (stretch) | <= 5 mV | 2.67 mV | ss_cold sample 5 | met, model |
 | cal_time: reset release to DONE, 2 samples a corner | <= 320 ns | 265.3 ns | every corner | met, extracted core |
-| supply_current at tt | <= 1 mA | 0.485 mA | tt | met, extracted core |
-| trim_range: span each side of mid code at 1.62 V, LO running, 2 samples | >= 30 mV | 31.10 mV | ff_hot, sample 2 | met, extracted core |
-| trim_lsb: largest step, 1.62 to 1.98 V, LO running, 2 samples | <= 1.5 mV | 1.472 mV | ss_cold, 1.98 V, sample 2 | met, extracted core |
+| supply_current at tt | <= 1 mA | 0.656 mA | tt | met, extracted core |
+| trim_range: span each side of mid code at 1.62 V, LO running, 2 samples | >= 30 mV | 31.37 mV | ff_hot, sample 1 | met, extracted core |
+| trim_lsb: largest step, 1.62 to 1.98 V, LO running, 2 samples | <= 1.5 mV | 1.333 mV | ss_cold, 1.98 V, sample 2 | met, extracted core |
 | comparator_offset: sigma of 20 samples | <= 2 mV | 0.759 mV | tt | met, schematic |
-| replica_phase_margin (double injection) | >= 60 deg | 69.0 deg | ff_hot | met, extracted core |
-| startup_settle: IF common mode within 10 mV | <= 1000 ns | 793 ns | ff_hot | met, extracted core |
-| if_common_mode, quad held | 0.95 to 1.15 V | 1.069 to 1.074 V | ff_cold, tt | met, extracted core |
-| model_gain: model against transistors, conversion gain | <= 1 dB | 0.131 dB | tt (0.109 to 0.131) | met, model |
-| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.19 dBm | ff_cold (-3.73 at ff_hot) | met, model |
-| iip3_stretch (stretch) | >= -3 dBm | -6.19 dBm | ff_cold | missed, model |
+| replica_phase_margin (double injection), quad held | >= 60 deg | 65.6 deg | ff_hot | met, extracted core |
+| replica_phase_margin_crossing (the project's row): LOP and LON at the LO common mode | >= 60 deg | 65.7 deg | ff_hot | met, extracted core |
+| startup_settle: IF common mode within 10 mV | <= 1000 ns | 628 ns | ss_cold | met, extracted core |
+| if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.040 to 1.111 V | ss_cold | met, extracted core |
+| model_gain: model against transistors, conversion gain | <= 1 dB | 0.133 dB | ff_hot (0.111 to 0.133) | met, model |
+| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.16 dBm | ff_cold (-3.70 at ff_hot) | met, model |
+| iip3_stretch (stretch) | >= -3 dBm | -6.16 dBm | ff_cold | missed, model |
 | logic_bench: search around the model in d_cosim, 336 checks | 0 failures | 0 | tt | met, model |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (sky130hd, 20 ns, 5% derate) | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | setup slow, hold fast | met |
-| replica_copy_error (the project's row) | within +-10 mV | 2.98 mV | ss_cold | met, extracted core, nominal devices |
-| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.424 V, 0.479 V | ss_cold, ff_hot | met, extracted core |
+| replica_copy_error (the project's row), nominal devices | within +-10 mV | 5.11 mV | ss_cold | met, extracted core |
+| replica_copy_error_sigma (the project's row): sigma of 12 samples | <= 15 mV | 10.49 mV | ss_cold | met, extracted core |
+| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.395 V, 0.540 V | ss_cold, ff_hot | met, extracted core |
+
+The IF common mode at each corner, mean and sigma over the 12 samples (from
+the mean +- 3 sigma that signoff judges), and the copy error's sigma: tt
+1.075 V, 9.6 mV, 8.4 mV; ss_cold 1.075 V, 11.7 mV, 10.5 mV; ff_hot 1.073 V,
+8.3 mV, 7.1 mV; ff_cold 1.070 V, 9.2 mV, 8.0 mV. The phase margin, held and at
+the LO crossing: tt 69.2 and 69.3 deg, ss_cold 75.9 and 77.1 deg, ff_hot 65.6
+and 65.7 deg, ff_cold 68.6 and 68.7 deg.
 
 The model against the transistors at each corner (conversion gain model /
-transistors, error, IIP3): tt 15.72 / 15.85 dB, 0.131 dB, -5.07 dBm; ss_cold
-17.25 / 17.36 dB, 0.109 dB, -6.15 dBm; ff_hot 13.38 / 13.51 dB, 0.129 dB,
--3.73 dBm; ff_cold 16.19 / 16.31 dB, 0.120 dB, -6.19 dBm.
+transistors, error, IIP3): tt 16.09 / 16.22 dB, 0.132 dB, -5.01 dBm; ss_cold
+17.84 / 17.95 dB, 0.111 dB, -6.03 dBm; ff_hot 13.63 / 13.76 dB, 0.133 dB,
+-3.70 dBm; ff_cold 16.48 / 16.60 dB, 0.118 dB, -6.16 dBm.
 
-The planted faults are caught, 4 of 4: the replica amplifier's inputs swapped
-(if_common_mode), the reference diode drawn as LVT (the model's IIP3 falls to
--9.2 dBm at ff_cold, because the model takes its pair from the block runs),
-the search's polarity (the Icarus bench) and one quad finger's gate on the
-wrong LO phase (LVS of the core).
+The planted faults: the replica amplifier's inputs swapped (VLG rails, caught
+by vlg_high_margin), the search's polarity (the Icarus bench) and one quad
+finger's gate on the wrong LO phase (LVS of the core) are caught; the
+reference diode drawn as LVT, aimed at the model's IIP3, is not (see Status).
 
 ### The model
 
@@ -117,7 +130,7 @@ The IIP3 follows from the pair's sweep alone. The quad and the load are linear
 in the pair's current, so IM3 against the fundamental at the IF is what it is
 at the pair: the intercept at the gates is sqrt(4/3 gm1/|gm3|) of differential
 peak voltage, referred to the pins by the coupling ratio and to 100 ohm. At
-ff_cold (gm1 3.53 mS, gm3 -109 mA/V^3, coupling 0.929) that is -6.0 dBm,
+ff_cold (gm1 3.65 mS, gm3 -112 mA/V^3, coupling 0.928) that is -6.0 dBm,
 against -6.2 dBm from the two levels (-35 and -25 dBm) of the two-tone run.
 
 ## Pins
@@ -178,23 +191,25 @@ plots from the last `make signoff` (it installs matplotlib).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trim | 24 | 43.4 |
-| cal | 8 | 32.5 |
-| offset_mc | 48 | 23.1 |
-| noise | 4 | 14.3 |
-| model | 4 | 12.4 |
-| gain | 4 | 11.1 |
-| comp | 20 | 2.9 |
-| startup, replica, ifbw, idd, logic, flow, reset | 17 | 4.6 |
-| faults (the model fault reruns model at 4 corners), pytest, layout, arclo_core | | about 20 |
+| trim | 24 | 50.0 |
+| cal | 8 | 44.4 |
+| offset_mc | 48 | 25.9 |
+| startup (12 samples a corner) | 52 | 25.3 |
+| noise | 4 | 15.3 |
+| model | 4 | 12.9 |
+| gain | 4 | 12.2 |
+| replica_op (12 samples a corner) | 52 | 3.1 |
+| comp | 20 | 2.8 |
+| replica, ifbw, idd, logic, flow, reset | 19 | 3.0 |
+| faults, pytest, layout | | the rest |
 
 The runs of each bench add up the time from each one-thread run's deck to its
-log in that CI run (run under contention, so a little over its CPU time);
-/usr/bin/time gave 165 CPU-minutes of user time for the whole of `.ci/run`, 36
-minutes of wall time on 8 cores, past the 30 minutes aimed at: the faults
-stage alone took 15 minutes. On 2 cores that is about 85 minutes. offset_mc
-costs about 29 CPU-seconds a sample: the load run with the LO running (about
-20 s), the comparator's bisection (8 s) and the search on the model (0.5 s).
+log in the clean-clone CI run of c0c857a (run under contention, so over its CPU
+time); /usr/bin/time gave 204 CPU-minutes of user time for the whole of
+`.ci/run` and 66 minutes of wall time on 8 cores, far past the 30 minutes aimed
+at: the faults stage took 40 minutes, most of it the model fault's model runs,
+which ran into their time limit. The larger replica and core slowed the
+whole-chain benches by 7 to 37% (cal the most).
 
 ## Layout of the sources
 
@@ -218,8 +233,9 @@ costs about 29 CPU-seconds a sample: the load run with the LO running (about
 Every row of the specification is built and run. The rows are met at the four
 corners with the core extracted, and the transistor rows at the six crossings;
 the stretch row iip3_stretch is not met (-6.2 dBm at ff_cold against -3 dBm;
-it would need degeneration and its noise). Two items stand in
-`signoff/pending`: the specification's triode loads, out of reach as above,
-and the trim rows, which still take every step with the LO running by one
-span ratio that a review run at one carry did not bear out
-(trim_running_steps). The datasheet is doc/datasheet.md.
+it would need degeneration and its noise). Three items stand in
+`signoff/pending`: the specification's triode loads, out of reach as above;
+the trim rows, which still take every step with the LO running by one span
+ratio that a review run at one carry did not bear out (trim_running_steps);
+and the planted model fault, which the design with 9/3 um tails no longer
+lets fail the IIP3 row. The datasheet is doc/datasheet.md.

@@ -27,8 +27,8 @@ successive-approximation search around a StrongARM comparator.
 ## Using the block
 
 Apply VDD, IREF and the LO, with the RF input idle at its bias. Hold RST_N low until 1 us after
-VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.79 us at the
-corners and 0.85 us at the worst crossing).
+VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.63 us at the
+corners and 0.64 us at the worst crossing).
 Then release RST_N. The search frees itself on the second CLK rising edge, decides one bit every
 two cycles and raises DONE on the fourteenth edge, 265 ns after release at 50 MHz. The comparator
 is clocked only while the search runs, so no calibration clock reaches the IF after DONE.
@@ -39,7 +39,7 @@ DONE, and the searched code returns when LOAD falls.
 
 ## Results
 
-Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit 3b228a3.
+Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit c0c857a.
 "Extracted" means the mixer core is its extracted layout and the other blocks are schematics;
 "schematic" that no drawn block is involved; "model" that the figure comes from the Verilog-A
 model with its parameters from block simulations at that corner. Worst is over the four corners and
@@ -47,28 +47,30 @@ the fixed-seed mismatch samples where a row has them.
 
 | figure | limit | worst | where | from |
 |---|---|---|---|---|
-| conversion gain, RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.51 dB (15.85 at tt, 17.36 at ss_cold) | ff_hot | extracted |
-| IF -3 dB bandwidth, quad held | >= 20 MHz | 27.05 MHz | tt | extracted |
-| input-referred noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.87 nV/rtHz | ff_hot | extracted |
-| IF offset after trim, 2 samples a corner | <= 10 mV | 1.86 mV | ss_cold | extracted |
-| IF offset after trim, 12 samples a corner | <= 10 mV | 2.51 mV | ff_cold | model, fed by extracted |
-| IF offset before trim, 48 samples | reported | -7.9 to 23.4 mV | | extracted (offset_mc's load runs) |
+| conversion gain, RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.76 dB (16.22 at tt, 17.95 at ss_cold) | ff_hot | extracted |
+| IF -3 dB bandwidth, quad held | >= 20 MHz | 25.00 MHz | ss_cold | extracted |
+| input-referred noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.93 nV/rtHz | ff_hot | extracted |
+| IF offset after trim, 2 samples a corner | <= 10 mV | 2.52 mV | ss_cold | extracted |
+| IF offset after trim, 12 samples a corner | <= 10 mV | 2.67 mV | ss_cold | model, fed by extracted |
+| IF offset before trim, 8 samples | reported | -7.34 to 7.85 mV | | extracted |
 | calibration time from reset release | <= 320 ns | 265.3 ns | every corner | extracted |
-| supply current, tt, 1.8 V, 27 C | <= 1 mA | 0.485 mA | tt | extracted |
-| trim span each side at 1.62 V, LO running | >= 30 mV | 31.10 mV | ff_hot | extracted |
-| largest trim step, 1.62 to 1.98 V, LO running | <= 1.5 mV | 1.472 mV | ss_cold, 1.98 V | extracted |
+| supply current, tt, 1.8 V, 27 C | <= 1 mA | 0.656 mA | tt | extracted |
+| trim span each side at 1.62 V, LO running | >= 30 mV | 31.37 mV | ff_hot | extracted |
+| largest trim step, 1.62 to 1.98 V, LO running | <= 1.5 mV | 1.333 mV | ss_cold, 1.98 V | extracted |
 | comparator offset, sigma of 20 samples | <= 2 mV | 0.759 mV | tt | schematic |
-| IIP3, tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.19 dBm (-3.73 at ff_hot) | ff_cold | model |
-| model gain against the transistors | <= 1 dB | 0.131 dB | tt | model and extracted |
-| replica loop phase margin | >= 60 deg | 69.0 deg | ff_hot | extracted |
-| start-up settle of the IF common mode | <= 1000 ns | 793 ns | ff_hot | extracted |
-| IF common mode, quad held | 0.95 to 1.15 V | 1.069 to 1.074 V | | extracted |
+| IIP3, tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.16 dBm (-3.70 at ff_hot) | ff_cold | model |
+| model gain against the transistors | <= 1 dB | 0.133 dB | ff_hot | model and extracted |
+| replica loop phase margin, quad held and at the LO crossing | >= 60 deg | 65.6 deg | ff_hot | extracted |
+| start-up settle of the IF common mode | <= 1000 ns | 628 ns | ss_cold | extracted |
+| IF common mode, quad held, mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.040 to 1.111 V | ss_cold | extracted |
+| IF common mode's sigma over mismatch (replica copy error) | <= 15 mV | 10.5 mV | ss_cold | extracted |
 | search bench around the model | 0 failures | 0 of 336 checks | tt | model |
 | search logic after the stock flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | slow, fast | flow |
-| drawn core's own IF bandwidth | >= 20 MHz | 29.08 MHz | ss_cold | extracted |
+| drawn core's own IF bandwidth | >= 20 MHz | 26.77 MHz | ss_cold | extracted |
 
-The stretch rows: IIP3 of -3 dBm is not met (-6.19 dBm); an offset after trim of 5 mV is met
-(2.51 mV on the model).
+The stretch rows: IIP3 of -3 dBm is not met (-6.16 dBm); an offset after trim of 5 mV is met
+(2.67 mV on the model). The IF common mode is 1.070 to 1.075 V on average at the four corners,
+with a sigma of 8.3 to 11.7 mV over mismatch.
 
 ## Corners
 
@@ -140,7 +142,7 @@ of the common mode's sigma.
 ## Trim DAC
 
 The DAC steers 63 units of about 0.15 uA between IFP and IFN. With the LO running, both devices of a
-quad pair conduct at each crossing and lower the IF resistance to 0.72 to 0.85 of its held value,
+quad pair conduct at each crossing and lower the IF resistance to 0.71 to 0.85 of its held value,
 so the span and step are quoted in operation (the trim bench scales its held sweep by a run with
 the LO running). Taking every step by that one ratio is an open finding of the review: a
 review run found the running step at the 31 to 32 carry at 0.735 of the held step, against a
@@ -154,11 +156,11 @@ span ratio of 0.831 at that sample, and the steps with the LO running are not ye
 
 | part | area | source |
 |---|---|---|
-| mixer core (arclo_core, drawn) | 2386 um^2 (24.2 x 98.6 um) | signoff, drawn layout |
-| bias, input network, replica, trim DAC, comparator | about 19,200 um^2 | estimate: device area times the drawn core's 2.79, MIM plates as drawn (tools/area.py) |
+| mixer core (arclo_core, drawn) | 8153 um^2 (56.2 x 145.1 um) | signoff, drawn layout |
+| bias, input network, replica, trim DAC, comparator | about 32,400 um^2 | estimate: device area times the drawn core's 2.86, MIM plates as drawn (tools/area.py) |
 | search logic (arclo_cal) | 910 um^2 of cells, 945 um^2 with taps, 70 cells | stock OpenROAD flow, sky130hd (flow/) |
 
-The analog supply current is 0.49 mA at tt. The logic draws 50 uW at the slow corner and 73 uW at
+The analog supply current is 0.66 mA at tt. The logic draws 50 uW at the slow corner and 73 uW at
 the fast corner at 50 MHz with OpenSTA's default activity, from the flow's power report; it runs
 only during the search.
 

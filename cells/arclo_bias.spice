@@ -20,19 +20,20 @@ Cvbn VBN VSS 20f
 
 * gate string current
 * The follower holds Vgs(nfet_01v8) - Vgs(nfet_01v8_lvt) across a res_high_po. At equal density this
-* is the threshold difference, 129 mV within 1% over the corners, so the current follows 1/R_poly.
-Xvg_follower vg_drain VBN vg_source VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ W/L 3 at 6.2 uA: one Xref finger's density
-Xvg_resistor vg_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20.8 k: 6.2 uA
+* is the threshold difference, 107 to 109 mV over the corners with the 9/3 um reference (129 mV with
+* 3/1 um), so the current follows 1/R_poly.
+Xvg_follower vg_drain VBN vg_source VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ W/L 3 at 5.2 uA: near one Xref finger's density
+Xvg_resistor vg_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20.8 k: 5.2 uA
 Xvg_diode vg_drain vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ L 2 for the mirror's match
-Xvg_mirror IVG vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.8 pd=36.6 ps=45.8 $ 16:5 of the diode, about 20 uA into the string: at 10 uA the gate bias took 800 ns to charge the coupling capacitors at ss_cold
+Xvg_mirror IVG vg_drain VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.8 pd=36.6 ps=45.8 $ 16:5 of the diode, about 17 uA into the string: at 10 uA the gate bias took 800 ns to charge the coupling capacitors at ss_cold
 Civg IVG VSS 10f
 
 * trim DAC master current
 * The step is 2 I_u R_eff, with R_eff the load resistor in parallel with the fixed 10 kohm that
-* the IF load puts on each side. I_u is therefore split the same way: 44% follows 1/R_poly and
-* 56% is a fixed copy of IREF, so the step holds over resistor corners.
-Xdac_follower VBP VBN dac_source VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 nf=2 ad=1.363 as=2.726 pd=9.98 ps=19.96 $ W/L 2.35 at 4.9 uA: one Xref finger's density
-Xdac_resistor dac_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 26.2 k: 4.9 uA, the 1/R_poly share
+* the IF load puts on each side. I_u is therefore split the same way: about 40% follows 1/R_poly
+* and 60% is a fixed copy of IREF (44 and 56% with the 3/1 um reference), so the step holds over resistor corners.
+Xdac_follower VBP VBN dac_source VSS sky130_fd_pr__nfet_01v8_lvt w=9.4 l=4 nf=2 ad=1.363 as=2.726 pd=9.98 ps=19.96 $ W/L 2.35 at 4.1 uA: near one Xref finger's density
+Xdac_resistor dac_source VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 26.2 k: 4.1 uA, the 1/R_poly share
 Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one Xref finger: 6.25 uA, the fixed share
 Cvbp VBP VSS 10f
 

@@ -10,7 +10,7 @@ XRBP VG RFGP VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 k: high-pass near 4 
 XRBN VG RFGN VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ as XRBP
 
 * gate bias string
-XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two pair fingers at 20 uA, the pair's 10.4 uA a finger
+XVGD VG VG vgs VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two pair fingers at 17 uA, near the pair's 10.5 uA a finger
 XVGR vgs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14.2 $ about 0.24 V below the pair's source: the tails' V_DS, 0.1 V over V_dsat at ff_hot
 CVG VG VSS 20f
 .ends arclo_rfin

@@ -461,7 +461,7 @@ Figures quoted here come from the runs named beside them.
        are 9/3 um and the load units 15/3 um (same W/L, nine and three times
        the area), the amplifier's inputs 17 um^2, its mirror 8 um^2 and the
        level-shift mirror 32 um^2. The loop was re-compensated for the larger
-       gates (R6-6 below), the gate-bias string runs at 20 uA for start-up,
+       gates (R6-6 below), the gate-bias string runs at about 17 uA, twice its old current, for start-up,
        and the DAC master has 69 units to hold the trim span. The common
        mode's sigma is now 9.6, 11.7, 8.3 and 9.2 mV and the copy error's
        8.4, 10.5, 7.1 and 8.0 mV (the clean-clone CI run of commit c0c857a,
@@ -906,7 +906,8 @@ settings and were made once, outside CI:
      - second stage 25 uA: 59 to 89 deg over corners with 4.7 k; 50 uA with
        6.5 k: -27 deg at ss_cold; 50 uA with 2.8 k: 73 to 96 deg at IREF 45
        and 55 uA; the 20 k feed dropped (2 deg at 50 uA)
-   * - gate-bias string at 10 against 20 uA
+   * - gate-bias string at 10 against 20 uA (17 uA once the reference
+       moved to 9/3 um)
      - ``signoff sim signoff/arclo.toml startup --corner
        tt,ss_cold,ff_hot,ff_cold --schematic --samples 0`` on each copy
      - start-up 1010 against 632 ns at ss_cold

@@ -11,6 +11,6 @@ and 26 k), a time constant near 170 ns, and reached its final value only about
 the replica loop, with the first stage at 6.25 uA, slews 5.8 pF at about
 1 V/us, so the common mode collapsed to 0.1 V at 600 ns and recovered late.
 
-Fix: the string carries 20 uA (two pair fingers over half the resistor, the
+Fix: the string carries about 17 uA, twice its old current (two pair fingers over half the resistor, the
 same V_DS for the tails). Start-up settles in 369 to 632 ns at the four
 corners (signoff sim of the startup bench, nominal devices).

@@ -19,7 +19,7 @@ comparator.
     |                                        | VLG
  RFP RFN -> arclo_rfin (MIM C_c, res_high_po) -> arclo_core: LVT pair, tails, LVT quad,
                                                   loads = 4 LVT PMOS 15/3 (VLG) // 10.9 k  ==> IFP IFN
-            arclo_trimdac (6 bit; I_u = 44% dVt/R_poly + 56% copy of IREF) ==> IFP IFN   (1 pF, 20 k)
+            arclo_trimdac (6 bit; I_u = 40% dVt/R_poly + 60% copy of IREF) ==> IFP IFN   (1 pF, 20 k)
             arclo_comp (StrongARM + SR latch, clock gated by COMP_EN) <== IFP IFN
  CLK RST_N LOAD CODE_IN -> arclo_cal (SAR, one bit every two cycles) -> CODE[5:0], DONE
 ```

@@ -3,7 +3,7 @@
 .subckt arclo_bias VDD VSS IREF VBN VBP IVG
 
 * reference diode
-* 8 fingers of 9/3 um, 6.25 uA each, one instance a finger as in the tails: gm/ID 12 to 14
+* 8 fingers of 9/3 um, 6.25 uA each, one instance a finger as in the tails: the tails' density
 Xref1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
 Xref2 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
 Xref3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=1.305 as=1.398 pd=9.29 ps=9.525 $ one 9/3 um finger at 6.25 uA, as a tail finger
@@ -39,10 +39,10 @@ Cvbp VBP VSS 10f
 
 * trim DAC master
 * 69 separate copies of the DAC unit carry the master current, about 0.15 uA a unit. With the LO
-* running the quad's crossings bring the IF resistance to 0.73 to 0.83 of its held value. With the
+* running the quad's crossings bring the IF resistance to 0.71 to 0.84 of its held value. With the
 * reference and the fixed share at 9/3 um, 72 copies left the span in operation at 30.1 mV at
-* ff_hot; 69 place it about 5% over 30 mV there and the step about 5% under 1.5 mV at ss_cold,
-* 1.98 V. One wide multi-finger device would not do: the kit scales its corner threshold shift
+* ff_hot; 69 place it at 31.4 mV there and the largest step at 1.33 mV at ss_cold,
+* 1.98 V (CI, two samples). One wide multi-finger device would not do: the kit scales its corner threshold shift
 * by 1/W, which moved the mirror ratio by 7% at ss_cold.
 Xmaster1 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster2 VDD VBP arclo_bias_master4 $ four DAC units

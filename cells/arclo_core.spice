@@ -51,7 +51,7 @@ XLN3 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 p
 XLN4 IFN VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ replica unit
 
 * load resistors
-XRP VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ 10.9 k: the PMOS keeps 36% of the load current at ff_cold, 30% or more everywhere
+XRP VDD IFP VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ 10.9 k: the PMOS keeps 39% of the load current at ff_cold, 30% or more everywhere
 XRN VDD IFN VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ as XRP
 
 .ends arclo_core

@@ -92,10 +92,10 @@ XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 
 * second stage
 XA5 AMPO a2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=66.3 ps=75 $ 16 times XA4 at 16 times its current: no systematic offset
-XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 nf=8 ad=10.44 as=11.75 pd=76.6 ps=86.4 $ 8 bias fingers: 50 uA, so the VLG pole and the zero stay above 20 MHz at ff_hot
+XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 nf=8 ad=10.44 as=11.75 pd=76.6 ps=86.4 $ 8 bias fingers: 50 uA for the load gates on VLG; at 25 uA the margin was 59 deg at ff_hot
 
 * Miller compensation
-XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 64 deg or more over corners, the LO crossing and IREF 45 to 55 uA
+XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 63.5 deg or more over corners, crossings, the LO crossing and IREF 45 to 55 uA
 XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=3 $ 2.8 k nulling resistor, 1/gm of XA5 at ss_cold: more left a zero that lifted the crossing to 50 MHz there
 
 * estimated wire loads

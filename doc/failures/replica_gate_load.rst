@@ -20,5 +20,6 @@ only 2 deg, so it was dropped.
 
 Fix: 1 pF across the level-shift resistor, the second stage at 50 uA (XA5 sixteen
 times XA4), a 2.8 k nulling resistor (1/gm of XA5 at ss_cold) and the first
-stage at 6.25 uA (3.1 uA a side). The margin is 64 deg or more over the four corners,
-the LO crossing and IREF 45 to 55 uA.
+stage at 6.25 uA (3.1 uA a side). The margin is 63.9 deg or more over the four corners,
+the LO crossing and IREF 45 to 55 uA (make ranges, extracted core) and 63.5 deg
+at the crossings (make crossings).

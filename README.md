@@ -41,7 +41,7 @@ signoff/pending.
 The replica is one whole branch of the core, device for device. Its own
 mismatch against the core's moves the IF common mode open loop, so the tail
 fingers are 9/3 um and the load units 15/3 um for area; the common mode's
-sigma over mismatch is 7 to 10 mV, and `make mismatch` (doc/cm_mismatch.txt)
+sigma over mismatch is 8.3 to 11.7 mV (CI run of c0c857a), and `make mismatch` (doc/cm_mismatch.txt)
 gives each device group's part of it.
 
 ![arclo_core layout](doc/arclo_core.png)

@@ -130,6 +130,21 @@ def intercept(levels_dbm, fundamental_db, im3_db, tolerance=0.3):
     return sum(points) / 2, slope
 
 
+def closed_form_intercept(gm1, gm3, coupling):
+    """The cubic transconductor's input intercept at the RF pins, in dBm into 100 ohm.
+
+    For I = gm1 v + gm3 v^3 two equal tones meet their IM3 at a differential gate peak of
+    sqrt(4 gm1 / (3 |gm3|)); the pins sit 1 / coupling above the gates.
+    """
+    if not gm1 > 0:
+        raise MeasureError("the transconductor has no positive gm1")
+    if gm3 == 0 or not math.isfinite(gm3):
+        raise MeasureError("the transconductor has no third-order term")
+    if not 0 < coupling < 2:
+        raise MeasureError(f"the coupling ratio {coupling:g} lies outside 0 to 2")
+    return tone_dbm(math.sqrt(4 * gm1 / (3 * abs(gm3))) / coupling)
+
+
 def gain_error(model_db, transistor_db):
     return abs(model_db - transistor_db)
 
@@ -339,6 +354,22 @@ def run_model_bench(folder, header, netlist):
     }
 
 
+def run_pair_bench(folder, header, netlist):
+    """The model's intercept in closed form from its pair sweep and coupling, without a transient."""
+    prepare(folder, header, netlist, model=False)
+    pair_log = simulate(folder, BENCHES / "model_pair.sp")
+    gate, current = pair_points(pair_log)
+    gm1, gm3, _ = fit_transconductor(gate, current)
+    coupling = log_value(simulate(folder, BENCHES / "model_coupling.sp"), "coupling_ratio")
+    return {
+        "iip3_fit_dbm": closed_form_intercept(gm1, gm3, coupling),
+        "gm1_ms": 1e3 * gm1,
+        "gm3_ma_v3": 1e3 * gm3,
+        "coupling": coupling,
+        "drive_v": log_value(pair_log, "drive_v"),
+    }
+
+
 def environment_paths():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
@@ -349,11 +380,14 @@ def environment_paths():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["bench"])
-    parser.parse_args(argv)
+    parser.add_argument("what", choices=["bench", "pair"])
+    arguments = parser.parse_args(argv)
     try:
         folder, header, netlist = environment_paths()
-        figures = run_model_bench(folder, header, netlist)
+        if arguments.what == "pair":
+            figures = run_pair_bench(folder, header, netlist)
+        else:
+            figures = run_model_bench(folder, header, netlist)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -15,6 +15,19 @@ copies): the reference with 16 fingers -7.41 and -7.44 dBm at ff_cold and
 ss_cold, its fingers at 9/1 um -7.24 and -7.15 dBm, the gate-bias resistor
 halved -6.07 dBm, the gate-bias diode as nfet_01v8 -6.12 dBm at ff_cold.
 
-Not fixed yet: the fault stays in, listed in signoff/pending as a miss
-(arclo:faults:bias_reference_lvt), until the model fault is aimed at a short
-bench that moves a model figure.
+The patch had a second fault of its own: its context lines were the comments
+above the reference, and once those comments changed it no longer applied, so
+the faults stage ran it for a few seconds and judged nothing (design review
+R8-3).
+
+Fix: the model's IIP3 comes from its cubic transconductor alone, so the short
+command bench model_pair (``python3 tools/model.py pair``) runs the pair's DC
+sweep and the coupling's .ac, about 1 CPU-minute a corner, and prints the same
+intercept in closed form. The row iip3_model_fit holds it to the
+specification's -8 dBm, and the fault now fails that row. On a patched copy
+(``signoff sim signoff/arclo.toml model_pair`` at the four corners) the starved
+pair gave -7.34 dBm at tt, -9.13 dBm at ss_cold, -5.43 dBm at ff_hot and
+-9.33 dBm at ff_cold: caught at the two cold corners, where the thermal voltage
+is smallest. The unpatched bench gives -4.76 dBm at tt. The patch has no
+context lines, so its only anchors are the eight device lines it changes, and
+it applied with an offset after a comment line was added above them.

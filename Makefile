@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOGIC := build/logic/arclo_cal_cosim.so
 
-.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges triode mismatch plots
+.PHONY: all setup logic gmid layout run test pytest signoff pending clean crossings operating ranges twotone triode mismatch plots
 
 all: logic build/gmid/nfet_01v8_tt.csv
 
@@ -84,6 +84,20 @@ ranges: setup all layout
 	   for sweep in lo_cm lo_cm_gain lo_amp iref iref_trim clock; do echo "## $$sweep"; \
 	   grep -h -E '^(replica|startup|gain|trim|cal) |^row ' build/ranges/$$sweep.log; done ) > doc/ranges.txt
 	@cat doc/ranges.txt
+
+# the two-tone intercept on transistors (extracted core, nominal devices) at two levels a tone,
+# beside the model's own two-tone figure, at the four corners, outside CI; records
+# doc/twotone.txt, failed runs too
+TWOTONE_CORNERS := tt,ss_cold,ff_hot,ff_cold
+TWOTONE_LEVELS := -27,-21
+TWOTONE_JOBS ?= 4
+twotone: setup all layout
+	mkdir -p build/twotone
+	-signoff sim design/arclo_twotone.toml twotone --corner $(TWOTONE_CORNERS) --at tone_dbm=$(TWOTONE_LEVELS) --out build/twotone/transistors -j $(TWOTONE_JOBS) > build/twotone/transistors.log 2>&1
+	-signoff sim signoff/arclo.toml model --corner $(TWOTONE_CORNERS) --out build/twotone/model -j $(TWOTONE_JOBS) > build/twotone/model.log 2>&1
+	$(PYTHON) tools/twotone.py record --runs build/twotone/transistors/spec/twotone --model build/twotone/model/spec/model \
+	  --corners $(TWOTONE_CORNERS) --levels=$(TWOTONE_LEVELS) --out doc/twotone.txt \
+	  --header "# Written by 'make twotone' from build/twotone: signoff sim design/arclo_twotone.toml twotone (benches/twotone.sp, extracted core, nominal devices, tones set at $(TWOTONE_LEVELS) dBm, pin = tone measured at the pins, IIP3 in dBm by product at each level, IM3 slope in dB a dB, settle = largest move of an IIP3 with the 0.5 to 1.5 us window 100 ns earlier, transistors = mean of the four IIP3) and signoff sim signoff/arclo.toml model (model = its iip3_dbm)."
 
 # A design record at the four corners, outside CI, from each run's own log (the summary cuts long
 # lines): $(1) bench of design/arclo_operating.toml, $(2) lines kept, $(3) record, $(4) its title.

@@ -38,12 +38,13 @@ Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 
 Cvbp VBP VSS 10f
 
 * trim DAC master
-* 69 separate copies of the DAC unit carry the master current, about 0.15 uA a unit. With the LO
-* running the quad's crossings bring the IF resistance to 0.71 to 0.84 of its held value. With the
-* reference and the fixed share at 9/3 um, 72 copies left the span in operation at 30.1 mV at
-* ff_hot; 69 place it at 31.4 mV there and the largest step at 1.33 mV at ss_cold,
-* 1.98 V (CI, two samples). One wide multi-finger device would not do: the kit scales its corner threshold shift
-* by 1/W, which moved the mirror ratio by 7% at ss_cold.
+* 67 separate copies of the DAC unit carry the master current, about 0.155 uA a unit. With the LO
+* running the quad's crossings bring the IF resistance to 0.71 to 0.84 of its held value. On the
+* trim bench's levels with the LO running (two samples), 69 copies left the span at 31.45 mV at
+* ff_hot, 1.62 V, short of the 31.5 mV that keeps 5% over the row; with 67 the span is 32.35 mV
+* there and the largest step 1.404 mV at ss_cold, 1.98 V, under the 1.425 mV that keeps 5% under
+* the row (the worst of every corner and supply). One wide multi-finger device would not do: the
+* kit scales its corner threshold shift by 1/W, which moved the mirror ratio by 7% at ss_cold.
 Xmaster1 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster2 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster3 VDD VBP arclo_bias_master4 $ four DAC units
@@ -60,8 +61,9 @@ Xmaster13 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster14 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster15 VDD VBP arclo_bias_master4 $ four DAC units
 Xmaster16 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster17 VDD VBP arclo_bias_master4 $ four DAC units
-Xmaster18 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one DAC unit, the 69th
+Xmaster17 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one DAC unit, the 65th
+Xmaster18 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one DAC unit, the 66th
+Xmaster19 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ one DAC unit, the 67th
 
 .ends arclo_bias
 

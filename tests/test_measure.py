@@ -207,19 +207,147 @@ def test_trim_span_takes_the_shorter_side():
     assert span_reversed == pytest.approx(span)
 
 
-def test_running_ratio_known_answer():
-    held = 0.0012 * (31.5 - np.arange(64))
-    t = np.linspace(0, 115e-9, 11501)
-    running = np.where(t < 65e-9, 0.8 * held[0], 0.8 * held[63]) + 0.002
-    assert measure.running_ratio(held, t, running, (45e-9, 65e-9), (95e-9, 115e-9)) == pytest.approx(0.8, rel=1e-3)
+def stepped_sweep(large):
+    """A held sweep of 1.5 mV steps falling from +47.25 mV, with some steps set larger."""
+    steps = np.full(63, 0.0015)
+    for code, step in large.items():
+        steps[code] = step
+    return 0.04725 - np.concatenate(([0.0], np.cumsum(steps)))
+
+
+LARGE = {15: 0.0019, 47: 0.0018, 31: 0.0017}
+PICKED = (0, 15, 16, 31, 32, 47, 48, 63)
+
+
+def test_largest_steps_in_either_order():
+    assert measure.largest_steps(stepped_sweep(LARGE)) == [15, 47, 31]
+    assert measure.largest_steps(stepped_sweep({15: 0.0018, 47: 0.0019, 31: 0.0017})) == [47, 15, 31]
     with pytest.raises(MeasureError):
-        measure.running_ratio(held, t, -running, (45e-9, 65e-9), (95e-9, 115e-9))
+        measure.largest_steps(stepped_sweep(LARGE)[:63])
+
+
+def test_trim_running_known_answer():
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] - 0.002 for code in PICKED}
+    figures = measure.trim_running_figures(held, levels)
+    # the lower side is the shorter: 31 steps of 1.5 mV, one 0.3 mV larger, and half the 1.7 mV mid step
+    assert figures["range_mv"] == pytest.approx(0.8 * (31 * 1.5 + 0.3 + 0.85), rel=1e-9)
+    assert figures["lsb_mv"] == pytest.approx(0.8 * 1.9, rel=1e-9)
+    assert figures["lsb_code"] == 15
+    assert figures["lsb_held_mv"] == pytest.approx(1.9, rel=1e-9)
+    assert figures["range_held_mv"] == pytest.approx(figures["range_mv"] / 0.8, rel=1e-9)
+    assert figures["steps_measured"] == 3
+    assert figures["step_ratio_min"] == pytest.approx(0.8) and figures["step_ratio_max"] == pytest.approx(0.8)
+
+
+def test_trim_running_largest_step_in_either_order():
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] for code in PICKED}
+    # running steps at 31 and 47 swap their order against the held sweep's
+    for wide, narrow in ((31, 47), (47, 31)):
+        shifted = dict(levels)
+        shifted[wide + 1] -= 0.0005
+        shifted[narrow + 1] += 0.0002
+        for above in range(wide + 2, 64):
+            if above in shifted:
+                shifted[above] -= 0.0005
+        for above in range(narrow + 2, 64):
+            if above in shifted:
+                shifted[above] += 0.0002
+        figures = measure.trim_running_figures(held, shifted)
+        assert figures["lsb_code"] == wide
+        assert figures["lsb_mv"] == pytest.approx(1e3 * (levels[wide] - levels[wide + 1]) + 0.5, rel=1e-9)
+        assert figures["lsb_held_code"] == 15
+
+
+def test_trim_running_span_takes_the_shorter_side():
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] for code in PICKED}
+    middle = (levels[31] + levels[32]) / 2
+    for side, other in ((0, 63), (63, 0)):
+        shifted = dict(levels)
+        shifted[side] = middle + 0.6 * (levels[side] - middle)
+        figures = measure.trim_running_figures(held, shifted)
+        assert figures["range_mv"] == pytest.approx(1e3 * abs(shifted[side] - middle), rel=1e-9)
+        assert figures["range_mv"] < 1e3 * abs(levels[other] - middle)
+
+
+def test_trim_running_refuses_missing_or_rising_levels():
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] for code in PICKED}
+    for code in (48, 63):
+        short = dict(levels)
+        del short[code]
+        with pytest.raises(MeasureError):
+            measure.trim_running_figures(held, short)
+    rising = {**levels, 16: levels[15] + 0.0001}
     with pytest.raises(MeasureError):
-        measure.running_ratio(held[::-1], t, running, (45e-9, 65e-9), (95e-9, 115e-9))
+        measure.trim_running_figures(held, rising)
     with pytest.raises(MeasureError):
-        measure.running_ratio(held[:63], t, running, (45e-9, 65e-9), (95e-9, 115e-9))
+        measure.trim_running_figures(-held, levels)
+
+
+def test_window_levels_whole_lo_periods():
+    t = uneven_time(60e-9, 60000)
+    ripple = 0.004 * np.sin(2 * math.pi * 2.4e9 * t + 0.3) + 0.001 * np.sin(2 * math.pi * 4.8e9 * t)
+    wave = np.where(t < 30e-9, 0.010, -0.020) + ripple
+    levels = measure.window_levels(t, wave, [(3, 20e-9, 25e-9), (9, 50e-9, 60e-9)], 2.4e9)
+    assert levels[3] == pytest.approx(0.010, abs=2e-6)
+    assert levels[9] == pytest.approx(-0.020, abs=2e-6)
     with pytest.raises(MeasureError):
-        measure.running_ratio(held, t[:9000], running[:9000], (45e-9, 65e-9), (95e-9, 115e-9))
+        measure.window_levels(t, wave, [(3, 20e-9, 25.2e-9)], 2.4e9)
+    with pytest.raises(MeasureError):
+        measure.window_levels(t, wave, [(3, 20e-9, 25e-9), (3, 50e-9, 55e-9)], 2.4e9)
+
+
+def write_trim_run(folder, held, levels, ranked=(15, 47, 31), slot=40e-9, window=5e-9):
+    """A trim run's held.txt, running.txt and log, levels held for slot each in rising code order."""
+    np.savetxt(folder / "held.txt", np.column_stack([np.arange(64), held]))
+    codes = sorted(levels)
+    t = np.linspace(0, slot * len(codes), 64001)
+    index = np.minimum((t / slot).astype(int), len(codes) - 1)
+    wave = np.array([levels[codes[i]] for i in index]) + 0.003 * np.sin(2 * math.pi * 2.4e9 * t)
+    np.savetxt(folder / "running.txt", np.column_stack([t, wave]))
+    log = [f"held_step_code_{rank} = {code}" for rank, code in enumerate(ranked, 1)]
+    for number, code in enumerate(codes, 1):
+        stop = number * slot - 1e-9
+        log += [f"running_code_{number} = {code}", f"running_start_{number} = {stop - window:.9e}",
+                f"running_stop_{number} = {stop:.9e}"]
+    log.append(f"running_count = {len(codes)}")
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_post_trim_known_answer(tmp_path):
+    held = stepped_sweep(LARGE)
+    write_trim_run(tmp_path, held, {code: 0.8 * held[code] for code in PICKED})
+    figures = measure.post_trim(tmp_path, 2.4e9)
+    assert figures["lsb_mv"] == pytest.approx(0.8 * 1.9, rel=1e-4)
+    assert figures["lsb_code"] == 15
+    assert measure.main(["trim", str(tmp_path)]) == 0
+
+
+def test_post_trim_refuses_garbled_or_missing_records(tmp_path):
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] for code in PICKED}
+    log = tmp_path / "run.log"
+    cases = [
+        lambda: log.write_text(log.read_text().replace("running_count = 8", "running_count = banana")),
+        lambda: log.write_text(log.read_text().replace("held_step_code_2 = 47", "held_step_code_2 = 46")),
+        lambda: log.write_text(log.read_text().replace("running_code_3 = 16", "running_code_3 = 16.5")),
+        lambda: log.write_text(log.read_text().replace("running_stop_2 = ", "running_stop_2 = 1e-12 + ")),
+        lambda: (tmp_path / "running.txt").unlink(),
+        lambda: (tmp_path / "held.txt").write_text("0 1\n1 2 3\n"),
+    ]
+    for spoil in cases:
+        write_trim_run(tmp_path, held, levels)
+        spoil()
+        with pytest.raises(MeasureError):
+            measure.post_trim(tmp_path, 2.4e9)
+        assert measure.main(["trim", str(tmp_path)]) == 1
+    # a run that never measured a picked step's upper code
+    write_trim_run(tmp_path, held, {code: level for code, level in levels.items() if code != 48})
+    with pytest.raises(MeasureError):
+        measure.post_trim(tmp_path, 2.4e9)
 
 
 def test_trim_wrong_sign_refused():

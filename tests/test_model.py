@@ -210,26 +210,40 @@ def test_dac_current_bits_steer_into_ifn():
         model.dac_current(64, unit)
 
 
-def write_load_run(folder, bits, resistance=10e3, mean=2e-3, held=None):
-    levels = {0: 0.03}
-    for bit, current in bits.items():
-        levels[1 << bit] = 0.03 - current * (held or resistance)
-    log = "\n".join(f"if_code{code}_v = {value:.12g}" for code, value in levels.items())
-    log += f"\nif_common_v = 1.06\ncoupling_ratio = 0.94\nif_held_ohm = {resistance!r}\n"
-    (folder / "model_load.log").write_text(log)
-    t, v = rc_response(12.4e3, 0.1e-12, mean=mean, stop=70e-9)
+LEVEL_WINDOWS = {16: (115e-9, 120e-9), 8: (150e-9, 155e-9), 4: (185e-9, 190e-9), 2: (220e-9, 225e-9),
+                 1: (255e-9, 260e-9), 0: (290e-9, 295e-9)}
+
+
+def write_load_run(folder, bits, r_out=12.4e3, mean=2e-3):
+    """A load run: the test current at code 32 to 75 ns, then codes 16 down to 0, LO running."""
+    total = 1 / (1 / r_out + 1 / model.BENCH_RESISTANCE)
+    t, v = rc_response(r_out, 0.1e-12, mean=mean, stop=295e-9)
+    start = 75e-9
+    for code, (_, stop) in LEVEL_WINDOWS.items():
+        level = mean + (model.dac_current(code, bits) - model.dac_current(32, bits)) * total / 2
+        v[(t >= start) & (t <= stop)] = level
+        start = stop
     np.savetxt(folder / "load.txt", np.column_stack([t, v]))
+    log = ["if_code0_v = 0.03", "if_code1_v = 0.0285", "if_common_v = 1.06", "coupling_ratio = 0.94",
+           "load_start = 4.5e-08", "load_stop = 7e-08"]
+    for code, (start, stop) in LEVEL_WINDOWS.items():
+        log += [f"level_start_{code} = {start:.6g}", f"level_stop_{code} = {stop:.6g}"]
+    (folder / "model_load.log").write_text("\n".join(log) + "\n")
     return folder / "model_load.log", folder / "load.txt"
 
 
+def unit_bits(scale=1.0):
+    return {f"i_bit{bit}": scale * (1 << bit) * 0.15e-6 for bit in range(6)}
+
+
 def test_load_figures_known_answer(tmp_path):
-    bits = {bit: (1 << bit) * 0.15e-6 for bit in range(6)}
-    bits[5] *= 1.05
+    bits = unit_bits()
+    bits["i_bit5"] *= 1.05
     log, record = write_load_run(tmp_path, bits)
     figures = model.load_figures(log, record)
     for bit in range(6):
-        assert figures[f"i_bit{bit}"] == pytest.approx(bits[bit], rel=1e-9)
-    assert figures["i_unit"] == pytest.approx(sum(bits.values()) / 63, rel=1e-9)
+        assert figures[f"i_bit{bit}"] == pytest.approx(bits[f"i_bit{bit}"], rel=2e-3)
+    assert figures["i_unit"] == pytest.approx(sum(bits.values()) / 63, rel=2e-3)
     assert figures["r_out"] == pytest.approx(12.4e3, rel=1e-3)
     total = 1 / (1 / 12.4e3 + 1 / model.BENCH_RESISTANCE)
     i_os = 2 * 2e-3 / total - model.dac_current(32, figures)
@@ -239,17 +253,39 @@ def test_load_figures_known_answer(tmp_path):
     # bit 5 heavy by 5%: the mid point sits 0.05 x 32 units x R / 2 below the code-32 level plus half a step
     assert figures["offset_pre"] != pytest.approx(2e-3 + figures["lsb"] / 2, abs=1e-5)
     assert figures["lsb"] == pytest.approx(figures["i_unit"] * total, rel=1e-3)
+    assert figures["lsb_held"] == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def test_load_figures_bits_over_the_running_load(tmp_path):
+    # the same currents on two loads: the levels differ, each bit divides out r_out with the bench load
+    bits = unit_bits()
+    for r_out in (12.4e3, 30e3):
+        log, record = write_load_run(tmp_path, bits, r_out=r_out)
+        figures = model.load_figures(log, record)
+        assert figures["r_out"] == pytest.approx(r_out, rel=2e-3)
+        assert figures["i_bit0"] == pytest.approx(bits["i_bit0"], rel=2e-3)
+        assert figures["i_bit5"] == pytest.approx(bits["i_bit5"], rel=2e-3)
+    with pytest.raises(MeasureError):
+        model.bit_currents({0: 0.03, 1: 0.029, 2: 0.028, 4: 0.026, 8: 0.022, 16: 0.014, 32: -0.002}, 0.0)
 
 
 def test_load_figures_refuse_reversed_bit_or_missing_level(tmp_path):
-    bits = {bit: (1 << bit) * 0.15e-6 for bit in range(6)}
-    bits[2] = -bits[2]
+    bits = unit_bits()
+    bits["i_bit2"] = -bits["i_bit2"]
     log, record = write_load_run(tmp_path, bits)
     with pytest.raises(MeasureError):
         model.load_figures(log, record)
-    bits[2] = -bits[2]
+    bits["i_bit2"] = -bits["i_bit2"]
+    spoiled = [("level_start_8", "level_start_9"), ("level_stop_2 = 2.25e-07", "level_stop_2 = 2.252e-07"),
+               ("load_stop = 7e-08", "load_stop = 6e-08"), ("level_start_0 = 2.9e-07", "level_start_0 = banana")]
+    for old, new in spoiled:
+        log, record = write_load_run(tmp_path, bits)
+        assert old in log.read_text()
+        log.write_text(log.read_text().replace(old, new))
+        with pytest.raises(MeasureError):
+            model.load_figures(log, record)
     log, record = write_load_run(tmp_path, bits)
-    log.write_text(log.read_text().replace("if_code8_v", "if_code9_v"))
+    record.write_text("0 1\n1 2 3\n")
     with pytest.raises(MeasureError):
         model.load_figures(log, record)
 

@@ -190,16 +190,92 @@ def trim_figures(codes, differential):
     return span, float(np.max(np.abs(steps)))
 
 
-def running_ratio(held, t, running, code0_window, code63_window):
-    """Span between codes 0 and 63 with the LO running, over the same span held."""
+def largest_steps(held, count=3):
+    """Lower codes of the count largest steps k to k + 1 of a 64-code sweep, the largest first."""
     held = np.asarray(held, dtype=float)
     if held.size != 64:
         raise MeasureError("the held sweep does not hold 64 codes")
-    held_span = held[0] - held[63]
-    running_span = window_mean(t, running, *code0_window) - window_mean(t, running, *code63_window)
-    if not held_span > 0 or not running_span > 0:
-        raise MeasureError("the IF difference does not fall from code 0 to code 63")
-    return running_span / held_span
+    steps = held[:-1] - held[1:]
+    # the lower code first among equal steps, as the deck's scan takes them
+    return [int(code) for code in np.argsort(-steps, kind="stable")[:count]]
+
+
+def window_levels(t, v, windows, lo_hz):
+    """The mean of v over each (code, start, stop) window, each window whole LO periods."""
+    levels = {}
+    for code, start, stop in windows:
+        periods = (stop - start) * lo_hz
+        if abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+            raise MeasureError(f"the window of code {code} holds {periods:.4f} LO periods, not a whole number")
+        if code in levels:
+            raise MeasureError(f"code {code} has two windows")
+        levels[code] = window_mean(t, v, start, stop)
+    return levels
+
+
+def trim_running_figures(held, levels, count=3):
+    """Both trim rows from running levels: the ends, the mid codes and the held sweep's largest steps.
+
+    held is the IF difference at codes 0 to 63 with the quad held; levels maps a code to its IF
+    difference with the LO running.
+    """
+    held = np.asarray(held, dtype=float)
+    span_held, lsb_held = trim_figures(np.arange(64), held)
+    largest = largest_steps(held, count)
+    needed = {0, 31, 32, 63} | {code for step in largest for code in (step, step + 1)}
+    missing = sorted(needed - set(levels))
+    if missing:
+        raise MeasureError(f"no running level at codes {missing}")
+    middle = (levels[31] + levels[32]) / 2
+    span = min(levels[0] - middle, middle - levels[63])
+    steps = {code: levels[code] - levels[code + 1] for code in sorted(levels) if code + 1 in levels}
+    falling = [code for code, step in steps.items() if not step > 0]
+    if falling:
+        raise MeasureError(f"the running IF difference does not fall from code {falling[0]} to {falling[0] + 1}")
+    if not span > 0:
+        raise MeasureError("the running span is not positive")
+    worst = max(steps, key=lambda code: steps[code])
+    ratios = [steps[code] / (held[code] - held[code + 1]) for code in steps]
+    return {"range_mv": 1e3 * span, "lsb_mv": 1e3 * steps[worst],
+            "range_held_mv": 1e3 * span_held, "lsb_held_mv": 1e3 * lsb_held,
+            "lsb_code": worst, "lsb_held_code": largest[0], "steps_measured": len(steps),
+            "step_ratio_min": min(ratios), "step_ratio_max": max(ratios),
+            "span_ratio": (levels[0] - levels[63]) / (held[0] - held[63])}
+
+
+def running_windows(log):
+    """The running run's (code, start, stop) windows as the deck echoes them, in time order."""
+    count = log_value(log, "running_count")
+    if count != int(count) or count < 1:
+        raise MeasureError(f"{log}: running_count = {count:g} is not a count")
+    windows = []
+    for index in range(1, int(count) + 1):
+        code = log_value(log, f"running_code_{index}")
+        if code != int(code) or not 0 <= code <= 63:
+            raise MeasureError(f"{log}: running_code_{index} = {code:g} is not a code")
+        start, stop = log_value(log, f"running_start_{index}"), log_value(log, f"running_stop_{index}")
+        if not start < stop or (windows and start < windows[-1][2]):
+            raise MeasureError(f"{log}: window {index} does not follow the one before")
+        windows.append((int(code), start, stop))
+    return windows
+
+
+def post_trim(folder, lo_hz, count=3):
+    """The trim rows from the held sweep (held.txt), the running record (running.txt) and the log."""
+    log = Path(folder, "run.log")
+    codes, (held,) = read_columns(Path(folder, "held.txt"), 1)
+    if codes.size != 64 or np.any(np.abs(codes - np.arange(64)) > 1e-6):
+        raise MeasureError("the held sweep does not hold codes 0 to 63 in order")
+    # check the deck's pick of the largest steps against the held sweep
+    steps = held[:-1] - held[1:]
+    ranked = np.sort(steps)[::-1]
+    for rank in range(1, count + 1):
+        code = log_value(log, f"held_step_code_{rank}")
+        if code != int(code) or not 0 <= code <= 62 or abs(steps[int(code)] - ranked[rank - 1]) > 1e-9:
+            raise MeasureError(f"the deck's step {rank} at code {code:g} is not rank {rank} of the held sweep's steps")
+    t, (running,) = read_columns(Path(folder, "running.txt"), 1)
+    levels = window_levels(t, running, running_windows(log), lo_hz)
+    return trim_running_figures(held, levels, count)
 
 
 # log reading
@@ -272,7 +348,7 @@ def main(argv=None):
     gain.add_argument("--rf-hz", type=float, default=2.41e9)
     trim = sub.add_parser("trim")
     trim.add_argument("folder")
-    trim.add_argument("--slot", type=float, default=50e-9)
+    trim.add_argument("--lo-hz", type=float, default=2.4e9)
     noise = sub.add_parser("noise")
     noise.add_argument("folder")
     noise.add_argument("--start", type=float, required=True)
@@ -296,14 +372,7 @@ def main(argv=None):
         elif arguments.what == "noise":
             figures = post_noise(folder, arguments.start, arguments.stop, arguments.if_hz, arguments.rf_hz)
         elif arguments.what == "trim":
-            t, (differential,) = read_columns(folder / "trim.txt", 1)
-            values = slot_samples(t, differential, arguments.slot, 64, 2e-9)
-            span, lsb = trim_figures(np.arange(64), values)
-            # the steps in operation: the DAC's currents from the held sweep, the load with the LO running
-            t, (running,) = read_columns(folder / "running.txt", 1)
-            ratio = running_ratio(values, t, running, (45e-9, 65e-9), (95e-9, 115e-9))
-            figures = {"range_mv": 1e3 * span * ratio, "lsb_mv": 1e3 * lsb * ratio,
-                       "range_held_mv": 1e3 * span, "lsb_held_mv": 1e3 * lsb, "load_ratio": ratio}
+            figures = post_trim(folder, arguments.lo_hz)
         elif arguments.what == "replica":
             frequency, loop_gain = replica_loop(folder)
             margin, unity = phase_margin(frequency, loop_gain)

@@ -263,9 +263,12 @@ def dac_current(code, parameters):
 
 
 def bit_currents(levels, resistance):
-    """Each bit's current from the IF difference at code 0 and at that bit alone, over the held load."""
+    """Each bit's current from the IF difference at code 0 and at that bit alone, over the IF load.
+
+    The levels and the load are both taken with the LO running.
+    """
     if not resistance > 0:
-        raise MeasureError("the held IF resistance is not positive")
+        raise MeasureError("the IF resistance is not positive")
     currents = {}
     for bit in BITS:
         current = (levels[0] - levels[1 << bit]) / resistance
@@ -281,19 +284,30 @@ def load_parameters(folder):
 
 
 def load_figures(load_log, record):
-    """The load run's parameters from its log and its record of the IF difference."""
-    levels = {code: log_value(load_log, f"if_code{code}_v") for code in (0, 1, 2, 4, 8, 16, 32)}
-    bits = bit_currents(levels, log_value(load_log, "if_held_ohm"))
-    i_unit = sum(bits.values()) / 63
+    """The load run's parameters from its log and its record of the IF difference, LO running.
+
+    The deck echoes its windows: the test current's period at code 32 (load_start, load_stop) and
+    one window of whole LO periods at code 0 and at each bit alone (level_start_N, level_stop_N).
+    """
+    from measure import window_levels
+
     t, (difference,) = read_columns(record, 1)
-    r_out, c_out, code32 = load_from_injection(t, difference, IF_TEST_AMPLITUDE, IF_TEST_HZ, *IF_TEST_WINDOW)
+    load_window = (log_value(load_log, "load_start"), log_value(load_log, "load_stop"))
+    r_out, c_out, code32 = load_from_injection(t, difference, IF_TEST_AMPLITUDE, IF_TEST_HZ, *load_window)
     total = 1 / (1 / r_out + 1 / BENCH_RESISTANCE)
+    # the bits over the same load as the model's: r_out with the bench load across
+    windows = [(code, log_value(load_log, f"level_start_{code}"), log_value(load_log, f"level_stop_{code}"))
+               for code in (0, 1, 2, 4, 8, 16)]
+    levels = {**window_levels(t, difference, windows, 2.4e9), 32: code32}
+    bits = bit_currents(levels, total)
+    i_unit = sum(bits.values()) / 63
     i_os = 2 * code32 / total - dac_current(32, bits)
     # the mid point between codes 31 and 32, as the cal bench reports it
     middle = (i_os + (dac_current(31, bits) + dac_current(32, bits)) / 2) * total / 2
     return {"a_in": log_value(load_log, "coupling_ratio"), "r_out": r_out, "c_out": c_out,
             "vcm": log_value(load_log, "if_common_v"), "i_os": i_os, "i_unit": i_unit, **bits,
-            "offset_pre": middle, "lsb": i_unit * total, "lsb_held": levels[0] - levels[1]}
+            "offset_pre": middle, "lsb": i_unit * total,
+            "lsb_held": log_value(load_log, "if_code0_v") - log_value(load_log, "if_code1_v")}
 
 
 def block_parameters(folder):

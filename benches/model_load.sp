@@ -5,6 +5,8 @@ ARCLO model blocks: input coupling, trim DAC bits, IF load and offset
 .param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=1 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0 if_test=2u
 .include environment.inc
+.include load_mode.inc
+.csparam running_bits_v = {running_bits}
 
 * running timing: code 32 and the test current from the LO's start, the load read over one
 * period of the test current; the test current then stops and codes 16, 8, 4, 2, 1 and 0
@@ -56,7 +58,7 @@ ISTOP ifn ifp DC 0 AC 0 SIN(0 {if_test} 40meg {t_test_stop} 0 180)
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk en c5 c4 c3 c2 c1 c0 comp arclo_analog
 
 .control
-* held IF levels at code 32, code 0 and code 1
+* held IF levels at code 32, code 0 and each bit alone
 op
 let common = (v(ifp) + v(ifn)) / 2
 let difference = v(ifp) - v(ifn)
@@ -71,6 +73,26 @@ op
 let difference = v(ifp) - v(ifn)
 echo "if_code1_v = $&difference"
 alter vc0 dc = 0
+alter vc1 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code2_v = $&difference"
+alter vc1 dc = 0
+alter vc2 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code4_v = $&difference"
+alter vc2 dc = 0
+alter vc3 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code8_v = $&difference"
+alter vc3 dc = 0
+alter vc4 dc = {vdd}
+op
+let difference = v(ifp) - v(ifn)
+echo "if_code16_v = $&difference"
+alter vc4 dc = 0
 alter vc5 dc = {vdd}
 
 * coupling from the RF pins to the pair's gates
@@ -82,6 +104,13 @@ let ratio = mag((v(xdut.rfgp) - v(xdut.rfgn)) / (v(rfp) - v(rfn)))
 echo "coupling_ratio = $&ratio"
 alter @vrfp[acmag] = 0
 alter @vrfn[acmag] = 0
+
+* held resistance at DC, bench load included
+alter @iinj[acmag] = 1
+ac lin 1 100k 100k
+let resistance = real(v(ifp) - v(ifn))
+echo "if_held_ohm = $&resistance"
+alter @iinj[acmag] = 0
 
 * IF load, offset and DAC levels with the LO running: one transient
 * At each LO crossing both devices of a quad pair conduct and join IFP to IFN, so the IF
@@ -123,7 +152,14 @@ alter @vclk[pulse] = [ 0 0 1 100p 100p 1 2 ]
 * KLU: the same figures as Sparse to 1e-8 in 18% less time (tt, 1.8 V)
 option klu
 save v(ifp) v(ifn)
-tran 10p $&t_end_v 0 20p
+* Without running bits (offset_mc's many samples) the run ends with the load's window, and the
+* bits are the held levels over the held resistance: 70 ns against 290 ns of transient.
+echo "running_bits = $&running_bits_v"
+let t_stop = t_end_v
+if running_bits_v eq 0
+  let t_stop = t_load_v + 25e-9
+end
+tran 10p $&t_stop 0 20p
 let difference = v(ifp) - v(ifn)
 wrdata load.txt difference
 .endc

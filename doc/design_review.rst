@@ -10,7 +10,8 @@ a reviewer who had no part in it (cases R4-n). The model, its benches and the
 DAC change that the model's runs brought out (cases R5-n) were read by a
 reviewer who had no part in them. The built specification was then run
 outside the project on the landed cells (cases R6-n), and the work orders that
-followed were read against the lock and the project (cases R7-n); the cases
+followed were read against the lock and the project (cases R7-n), as was
+the common-mode work, with probe runs (cases R8-n); the cases
 taken up so far are listed, and the others stay open for the work that
 follows. Each finding below names its
 fix, or the reason for none, and the row, bench or run that covers it.
@@ -486,24 +487,61 @@ Figures quoted here come from the runs named beside them.
      - signoff/pending (load_triode); make triode
    * - R6-3
      - moderate
-     - The trim rows scale the held sweep by one running ratio; measured
+     - The trim rows scaled the held sweep by one running ratio; measured
        directly, the 31 to 32 step at ss_cold, 1.98 V, sample 2 was
        1.4895 mV against a reported 1.472.
-     - Open: the rows are to be judged on levels measured with the LO
-       running. Listed in signoff/pending (trim_running_steps).
-     - signoff/pending
-   * - R6-4, R6-5, R6-7
-     - moderate, moderate, minor
-     - No two-tone run on transistors; CI over 30 minutes; a systematic
-       pre-trim offset of 1.73 mV on the extracted core.
-     - Open: taken up by the work that follows (a two-tone make target, a
-       shorter model fault, the drawn replica, DAC and comparator). The
-       model fault is now also missed: with the 9/3 um reference the slip no
-       longer takes the IIP3 below -8 dBm and its model runs ran past their
-       time limit, so the clean-clone CI run of c0c857a took 66 minutes and
-       204 CPU-minutes (doc/failures/fault_model_reference.rst); listed in
-       signoff/pending.
-     - .ci/run's wall time; signoff/pending
+     - Both rows are now judged on levels read with the LO running
+       (benches/trim.sp): a .dc over the 64 codes on arclo_analog with the
+       quad held picks the three largest held steps, and one transient with
+       the LO running steps through codes 0, 31, 32, 63 and both codes of each
+       of those steps, each level the mean of 12 LO periods after 35 ns (one
+       code) or 55 ns (a longer jump). Waits of 60 and 80 ns moved the steps
+       by 2.6 uV at most (doc/failures/trim_running_settling.rst). The DAC
+       master went from 69 to 67 units for 5% margin on both rows: span
+       32.35 mV at worst (ff_hot, 1.62 V), largest step 1.404 mV at worst
+       (ss_cold, 1.98 V, code 7 to 8), from ``signoff sim signoff/arclo.toml
+       trim`` at the four corners, three supplies and CI's two samples on
+       commit 94bd93c (doc/failures/trim_span_margin.rst).
+     - rows trim_range and trim_lsb
+   * - R6-4, R8-6
+     - moderate, minor
+     - No two-tone run on transistors backed the model's IIP3.
+     - ``make twotone`` (benches/twotone.sp on arclo_analog, extracted core,
+       nominal devices, design/arclo_twotone.toml; tools/twotone.py with its
+       tests) runs -27 and -21 dBm a tone at 2.410 and 2.411 GHz, IM3 at 9 and
+       12 MHz over 0.5 to 1.5 us, at the four corners, beside the model
+       bench. Transistors -4.24, -6.11, -3.57 and -5.35 dBm at tt, ss_cold,
+       ff_hot and ff_cold, IM3 slopes 2.87 to 2.98; the model -5.00, -6.03,
+       -3.70 and -6.17 dBm, so the model is 0.76 and 0.82 dB pessimistic at
+       tt and ff_cold and within 0.13 dB at ss_cold and ff_hot, inside 1 dB
+       everywhere (doc/twotone.txt, run on the cells before the DAC master
+       change; the change moved ff_hot at -27 dBm by 0.02 dB). Which part the
+       pair-sweep intercept leaves out at tt and ff_cold is not yet found.
+     - make twotone (doc/twotone.txt), outside CI
+   * - R6-5, R7-1, R8-3
+     - moderate, serious, moderate
+     - CI took 31 to 36 minutes because the model fault reran the model bench
+       at four corners; once the reference moved to 9/3 um the fault was
+       missed, and then its patch no longer applied, since its context lines
+       were comments. Running trim levels in every trim run would add about
+       36 CPU-minutes.
+     - The model fault now fails iip3_model_fit, the model's intercept in
+       closed form from the short bench model_pair (the pair's DC sweep and
+       the coupling's .ac, about 1 CPU-minute a corner): on a patched copy
+       -9.13 dBm at ss_cold and -9.33 dBm at ff_cold against -8
+       (doc/failures/fault_model_reference.rst). The patch has no context
+       lines; it applied after a comment line was added above its device
+       lines. The held trim sweep is a .dc rather than a 3200 ns transient,
+       so the trim bench costs about what it did. offset_mc takes the DAC
+       bits from held operating points, since running levels of each bit
+       would add about 50 CPU-seconds to each of its 48 runs; the model bench
+       takes them with the LO running. The CI time is in the README.
+     - .ci/run's wall and user time; faults in signoff run
+   * - R6-7
+     - minor
+     - A systematic pre-trim offset of 1.73 mV on the extracted core.
+     - Open: taken up when the next blocks are drawn.
+     - cal bench, nominal, schematic beside extracted
    * - R6-6 (replica)
      - minor
      - The replica loop's phase margin was taken only with the quad held,
@@ -518,6 +556,20 @@ Figures quoted here come from the runs named beside them.
        and --at lo_amp=0.4,0); recorded again by make ranges.
      - rows replica_phase_margin and replica_phase_margin_crossing; make
        ranges (doc/ranges.txt)
+   * - R6-6 (trim, model)
+     - minor
+     - The trim post read fixed windows that the deck's timing set, and the
+       model's DAC bit currents came from held operating points.
+     - The trim deck echoes each running code and window, and the post checks
+       that each window holds whole LO periods and that the deck's three
+       steps are the held sweep's largest (tools/measure.py, tests in
+       tests/test_measure.py). The model bench's load run steps through codes
+       16, 8, 4, 2, 1 and 0 with the LO running after the 40 MHz load
+       injection, and the bits are those levels over r_out with the bench
+       load (benches/model_load.sp, tests in tests/test_model.py); model_gain
+       0.129 dB at tt and 0.097 dB at ss_cold (signoff sim of the model
+       bench).
+     - trim bench; model bench (row model_gain)
    * - R7-5
      - serious
      - A sampled copy-error row asking every sample for +-10 mV passes a
@@ -734,6 +786,12 @@ a phase margin of 63.5 deg (ff_hot_low_supply), a start-up settle of 642.6 ns
 (ff_hot_low_supply), a largest step of 1.19 mV (sf_typical), an IF bandwidth
 of 24.0 MHz and a noise estimate of 14.2 nV/rtHz (ff_hot_res_high), an IF
 common mode of 1.060 to 1.091 V and a copy error of 0.39 to 4.22 mV.
+
+The trim bench then changed (R6-3): its rows are now read on running levels,
+and the DAC master has 67 units. ``make crossings`` was not run again after
+that change, so the trim figures of doc/crossings.csv and of the table below
+come from the earlier bench (the held sweep scaled by one running ratio) on
+69 master units.
 
 .. list-table::
    :header-rows: 1

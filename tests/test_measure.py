@@ -381,20 +381,6 @@ def test_log_value(tmp_path):
 
 # slots and noise
 
-def test_slot_samples_known_answer():
-    t = np.linspace(0, 3200e-9, 32001)
-    staircase = np.floor(t / 50e-9) * 1e-3
-    values = measure.slot_samples(t, staircase, 50e-9, 64, 2e-9)
-    assert values[0] == pytest.approx(0.0, abs=1e-9)
-    assert values[63] == pytest.approx(63e-3, rel=1e-6)
-
-
-def test_slot_samples_short_record():
-    t = np.linspace(0, 3000e-9, 3001)
-    with pytest.raises(MeasureError):
-        measure.slot_samples(t, t, 50e-9, 64, 2e-9)
-
-
 def test_noise_known_answer(tmp_path):
     write_gain_case(tmp_path, 0.040, 0.010, 1)
     parts = "".join(f"part_{part} = 2.0e-8\n" for part in measure.NOISE_PARTS)

@@ -225,7 +225,7 @@ def write_load_run(folder, bits, r_out=12.4e3, mean=2e-3):
         start = stop
     np.savetxt(folder / "load.txt", np.column_stack([t, v]))
     log = ["if_code0_v = 0.03", "if_code1_v = 0.0285", "if_common_v = 1.06", "coupling_ratio = 0.94",
-           "load_start = 4.5e-08", "load_stop = 7e-08"]
+           "load_start = 4.5e-08", "load_stop = 7e-08", "running_bits = 1"]
     for code, (start, stop) in LEVEL_WINDOWS.items():
         log += [f"level_start_{code} = {start:.6g}", f"level_stop_{code} = {stop:.6g}"]
     (folder / "model_load.log").write_text("\n".join(log) + "\n")
@@ -288,6 +288,51 @@ def test_load_figures_refuse_reversed_bit_or_missing_level(tmp_path):
     record.write_text("0 1\n1 2 3\n")
     with pytest.raises(MeasureError):
         model.load_figures(log, record)
+
+
+def write_held_load_run(folder, bits, held_ohm=6.0e3, r_out=12.4e3, mean=2e-3):
+    """A load run without running bits: held levels over the held resistance, the load to 70 ns."""
+    t, v = rc_response(r_out, 0.1e-12, mean=mean, stop=70e-9)
+    np.savetxt(folder / "load.txt", np.column_stack([t, v]))
+    log = ["if_common_v = 1.06", "coupling_ratio = 0.94", "load_start = 4.5e-08", "load_stop = 7e-08",
+           "running_bits = 0", f"if_held_ohm = {held_ohm:.9g}"]
+    for code in (0, 1, 2, 4, 8, 16, 32):
+        level = 0.03 + (model.dac_current(code, bits) - model.dac_current(0, bits)) * held_ohm / 2
+        log.append(f"if_code{code}_v = {level:.12g}")
+    (folder / "model_load.log").write_text("\n".join(log) + "\n")
+    return folder / "model_load.log", folder / "load.txt"
+
+
+def test_load_figures_held_bits_known_answer(tmp_path):
+    bits = unit_bits()
+    bits["i_bit3"] *= 0.97
+    log, record = write_held_load_run(tmp_path, bits)
+    figures = model.load_figures(log, record)
+    for bit in range(6):
+        assert figures[f"i_bit{bit}"] == pytest.approx(bits[f"i_bit{bit}"], rel=1e-6)
+    # a held resistance twice as large halves each current read off the same levels
+    text = log.read_text().replace("if_held_ohm = 6000", "if_held_ohm = 12000")
+    log.write_text(text)
+    assert model.load_figures(log, record)["i_bit5"] == pytest.approx(bits["i_bit5"] / 2, rel=1e-6)
+
+
+def test_load_figures_refuse_unknown_or_missing_mode(tmp_path):
+    bits = unit_bits()
+    for old, new in (("running_bits = 0", "running_bits = 2"), ("running_bits = 0", "mode = 0"),
+                     ("if_code16_v", "if_code17_v")):
+        log, record = write_held_load_run(tmp_path, bits)
+        log.write_text(log.read_text().replace(old, new))
+        with pytest.raises(MeasureError):
+            model.load_figures(log, record)
+
+
+def test_load_parameters_writes_the_mode(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(model, "simulate", lambda folder, deck: seen.append((folder / "load_mode.inc").read_text()) or 0)
+    monkeypatch.setattr(model, "load_figures", lambda log, record: {})
+    model.load_parameters(tmp_path)
+    model.load_parameters(tmp_path, running_bits=False)
+    assert seen == [".param running_bits=1\n", ".param running_bits=0\n"]
 
 
 def write_pair_run(folder, sign=-1.0, edge=0.1, if_amplitude=1.8e-5, gate_amplitude=0.01):

@@ -311,16 +311,6 @@ def post_gain(folder, start, stop, f_if, f_rf):
     return {"cg_db": 20 * math.log10(if_amplitude / rf_amplitude), "if_mv": 1e3 * if_amplitude, "rf_mv": 1e3 * rf_amplitude}
 
 
-def slot_samples(t, v, slot, count, before):
-    """The value at the end of each of count slots of length slot, taken before the slot's end."""
-    if not 0 < before < slot:
-        raise MeasureError("the sampling point lies outside its slot")
-    times = slot * np.arange(1, count + 1) - before
-    if times[-1] > t[-1] or times[0] < t[0]:
-        raise MeasureError(f"the record ends at {t[-1]:g} s, before the last slot at {times[-1]:g} s")
-    return np.interp(times, t, v)
-
-
 NOISE_PARTS = ("if_load",)
 
 

@@ -28,7 +28,6 @@ F_QUAD_RF = 2.45e9
 F_QUAD_IF = 50e6
 IF_TEST_AMPLITUDE = 2e-6
 IF_TEST_HZ = 40e6
-IF_TEST_WINDOW = (45e-9, 70e-9)
 PAIR_SPAN = 0.05          # largest gate difference in the transconductor fit
 TONE_LEVELS_DBM = (-35.0, -25.0)
 
@@ -278,8 +277,13 @@ def bit_currents(levels, resistance):
     return currents
 
 
-def load_parameters(folder):
-    """Coupling, DAC bits, IF load and pre-trim offset with the LO running, from the load run."""
+def load_parameters(folder, running_bits=True):
+    """Coupling, DAC bits, IF load and pre-trim offset with the LO running, from the load run.
+
+    Without running_bits the bits are the held levels over the held resistance, and the run stops
+    after the load's window.
+    """
+    (Path(folder) / "load_mode.inc").write_text(f".param running_bits={int(bool(running_bits))}\n")
     return load_figures(simulate(folder, BENCHES / "model_load.sp"), folder / "load.txt")
 
 
@@ -295,11 +299,18 @@ def load_figures(load_log, record):
     load_window = (log_value(load_log, "load_start"), log_value(load_log, "load_stop"))
     r_out, c_out, code32 = load_from_injection(t, difference, IF_TEST_AMPLITUDE, IF_TEST_HZ, *load_window)
     total = 1 / (1 / r_out + 1 / BENCH_RESISTANCE)
-    # the bits over the same load as the model's: r_out with the bench load across
-    windows = [(code, log_value(load_log, f"level_start_{code}"), log_value(load_log, f"level_stop_{code}"))
-               for code in (0, 1, 2, 4, 8, 16)]
-    levels = {**window_levels(t, difference, windows, 2.4e9), 32: code32}
-    bits = bit_currents(levels, total)
+    mode = log_value(load_log, "running_bits")
+    if mode == 1:
+        # the bits over the same load as the model's: r_out with the bench load across
+        windows = [(code, log_value(load_log, f"level_start_{code}"), log_value(load_log, f"level_stop_{code}"))
+                   for code in (0, 1, 2, 4, 8, 16)]
+        levels = {**window_levels(t, difference, windows, 2.4e9), 32: code32}
+        bits = bit_currents(levels, total)
+    elif mode == 0:
+        held = {code: log_value(load_log, f"if_code{code}_v") for code in (0, 1, 2, 4, 8, 16, 32)}
+        bits = bit_currents(held, log_value(load_log, "if_held_ohm"))
+    else:
+        raise MeasureError(f"running_bits = {mode:g} is neither 0 nor 1")
     i_unit = sum(bits.values()) / 63
     i_os = 2 * code32 / total - dac_current(32, bits)
     # the mid point between codes 31 and 32, as the cal bench reports it

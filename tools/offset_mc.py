@@ -149,8 +149,10 @@ def run_sample(folder, header, netlist, supply):
     model.prepare(folder, header, netlist)
 
     # take the load and the pre-trim offset, LO running
+    # The bits are the held currents here: the running levels of each bit would add about 50
+    # CPU-seconds to each of the 48 samples, and the search moves by whole codes.
     start = cpu_seconds()
-    parameters = model.load_parameters(folder)
+    parameters = model.load_parameters(folder, running_bits=False)
     times["load"] = cpu_seconds() - start
     print(f"offset_mc: pre-trim offset {parameters['offset_pre'] * 1e3:.3f} mV, "
           f"LSB {parameters['lsb'] * 1e3:.4f} mV", flush=True)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
-from measure import MeasureError, read_columns, slot_samples, tone_amplitude  # noqa: E402
+from measure import MeasureError, read_columns, tone_amplitude  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -129,8 +129,9 @@ def trim_transfer(out):
         runs = list((folder / "spec" / "trim").glob(f"tt_vdd_{vdd}*"))
         if len(runs) != 1:
             raise MeasureError(f"no single trim run at {vdd} V in {folder}")
-        t, (difference,) = read_columns(runs[0] / "trim.txt", 1)
-        values = slot_samples(t, difference, 50e-9, 64, 2e-9)
+        codes, (values,) = read_columns(runs[0] / "held.txt", 1)
+        if codes.tolist() != list(range(64)):
+            raise MeasureError(f"{runs[0] / 'held.txt'} does not hold codes 0 to 63 in order")
         plt.plot(range(64), 1e3 * values, ".-", markersize=3, label=f"{vdd} V")
     plt.xlabel("trim code")
     plt.ylabel("V(IFP) - V(IFN) (mV)")

@@ -1,8 +1,9 @@
 ARCLO trim DAC levels
 * Held: the quad held, a .dc of VCODE over the 64 codes. Running: the LO running, one transient
-* through codes 0, 31, 32, 63 and both codes of the held sweep's three largest steps, in rising
-* order, each level the mean of a window of whole LO periods after a settling time. The deck picks
-* the codes and echoes each window; tools/measure.py trim judges both rows on the running levels.
+* through code 0, both codes of the held sweep's three largest steps and, at 1.62 V, codes 31, 32
+* and 63, in rising order, each level the mean of a window of whole LO periods after a settling
+* time. The deck picks the codes and echoes each window; tools/measure.py trim judges both rows on
+* the running levels.
 .include ../top/arclo_analog.spice
 .param ramp=0 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=1
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0
@@ -62,13 +63,21 @@ dc vcode 0 63 1
 let held = v(ifp) - v(ifn)
 wrdata held.txt held
 
-* pick codes 0, 31, 32, 63 and both codes of the three largest held steps, the largest first
+* pick code 0, both codes of the three largest held steps, the largest first, and codes 31, 32
+* and 63 for the span
+* Code 0 comes first at every supply: it takes the LO's start, after which the bias nodes still
+* drift by tens of microvolts, off the steps. The span is judged at 1.62 V alone, so above it the
+* mid point and code 63 are left out, three of the run's ten levels.
 let step = held[0,62] - held[1,63]
 let pick = vector(64) * 0
 let pick[0] = 1
-let pick[31] = 1
-let pick[32] = 1
-let pick[63] = 1
+let span_levels = vdd_v lt 1.7
+echo "span_levels = $&span_levels"
+if span_levels eq 1
+  let pick[31] = 1
+  let pick[32] = 1
+  let pick[63] = 1
+end
 let taken = vector(63) * 0
 let rank = 1
 while rank le 3

@@ -300,7 +300,7 @@ def test_window_levels_whole_lo_periods():
         measure.window_levels(t, wave, [(3, 20e-9, 25e-9), (3, 50e-9, 55e-9)], 2.4e9)
 
 
-def write_trim_run(folder, held, levels, ranked=(15, 47, 31), slot=40e-9, window=5e-9):
+def write_trim_run(folder, held, levels, ranked=(15, 47, 31), slot=40e-9, window=5e-9, span=1):
     """A trim run's held.txt, running.txt and log, levels held for slot each in rising code order."""
     np.savetxt(folder / "held.txt", np.column_stack([np.arange(64), held]))
     codes = sorted(levels)
@@ -314,6 +314,7 @@ def write_trim_run(folder, held, levels, ranked=(15, 47, 31), slot=40e-9, window
         log += [f"running_code_{number} = {code}", f"running_start_{number} = {stop - window:.9e}",
                 f"running_stop_{number} = {stop:.9e}"]
     log.append(f"running_count = {len(codes)}")
+    log.append(f"span_levels = {span}")
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
@@ -324,6 +325,35 @@ def test_post_trim_known_answer(tmp_path):
     assert figures["lsb_mv"] == pytest.approx(0.8 * 1.9, rel=1e-4)
     assert figures["lsb_code"] == 15
     assert measure.main(["trim", str(tmp_path)]) == 0
+
+
+def test_post_trim_steps_alone_above_the_lowest_supply(tmp_path):
+    held = stepped_sweep(LARGE)
+    steps_only = {code: 0.8 * held[code] for code in (15, 16, 31, 32, 47, 48)}
+    write_trim_run(tmp_path, held, steps_only, span=0)
+    figures = measure.post_trim(tmp_path, 2.4e9)
+    assert figures["lsb_mv"] == pytest.approx(0.8 * 1.9, rel=1e-4)
+    assert "range_mv" not in figures
+    # the same levels where the deck says it read the span: the ends are missing
+    write_trim_run(tmp_path, held, steps_only, span=1)
+    with pytest.raises(MeasureError):
+        measure.post_trim(tmp_path, 2.4e9)
+    for garbled in ("span_levels = 2", "span_levels = yes"):
+        write_trim_run(tmp_path, held, steps_only, span=0)
+        log = tmp_path / "run.log"
+        log.write_text(log.read_text().replace("span_levels = 0", garbled))
+        with pytest.raises(MeasureError):
+            measure.post_trim(tmp_path, 2.4e9)
+
+
+def test_trim_running_without_span_needs_only_the_steps():
+    held = stepped_sweep(LARGE)
+    levels = {code: 0.8 * held[code] for code in (15, 16, 31, 32, 47, 48)}
+    figures = measure.trim_running_figures(held, levels, span=False)
+    assert figures["lsb_code"] == 15 and "range_mv" not in figures
+    del levels[48]
+    with pytest.raises(MeasureError):
+        measure.trim_running_figures(held, levels, span=False)
 
 
 def test_post_trim_refuses_garbled_or_missing_records(tmp_path):

@@ -213,8 +213,8 @@ def window_levels(t, v, windows, lo_hz):
     return levels
 
 
-def trim_running_figures(held, levels, count=3):
-    """Both trim rows from running levels: the ends, the mid codes and the held sweep's largest steps.
+def trim_running_figures(held, levels, count=3, span=True):
+    """The trim rows from running levels: the held sweep's largest steps and, with span, the ends and mid codes.
 
     held is the IF difference at codes 0 to 63 with the quad held; levels maps a code to its IF
     difference with the LO running.
@@ -222,25 +222,29 @@ def trim_running_figures(held, levels, count=3):
     held = np.asarray(held, dtype=float)
     span_held, lsb_held = trim_figures(np.arange(64), held)
     largest = largest_steps(held, count)
-    needed = {0, 31, 32, 63} | {code for step in largest for code in (step, step + 1)}
+    needed = {code for step in largest for code in (step, step + 1)}
+    if span:
+        needed |= {0, 31, 32, 63}
     missing = sorted(needed - set(levels))
     if missing:
         raise MeasureError(f"no running level at codes {missing}")
-    middle = (levels[31] + levels[32]) / 2
-    span = min(levels[0] - middle, middle - levels[63])
     steps = {code: levels[code] - levels[code + 1] for code in sorted(levels) if code + 1 in levels}
     falling = [code for code, step in steps.items() if not step > 0]
     if falling:
         raise MeasureError(f"the running IF difference does not fall from code {falling[0]} to {falling[0] + 1}")
-    if not span > 0:
-        raise MeasureError("the running span is not positive")
     worst = max(steps, key=lambda code: steps[code])
     ratios = [steps[code] / (held[code] - held[code + 1]) for code in steps]
-    return {"range_mv": 1e3 * span, "lsb_mv": 1e3 * steps[worst],
-            "range_held_mv": 1e3 * span_held, "lsb_held_mv": 1e3 * lsb_held,
-            "lsb_code": worst, "lsb_held_code": largest[0], "steps_measured": len(steps),
-            "step_ratio_min": min(ratios), "step_ratio_max": max(ratios),
-            "span_ratio": (levels[0] - levels[63]) / (held[0] - held[63])}
+    figures = {"lsb_mv": 1e3 * steps[worst], "range_held_mv": 1e3 * span_held, "lsb_held_mv": 1e3 * lsb_held,
+               "lsb_code": worst, "lsb_held_code": largest[0], "steps_measured": len(steps),
+               "step_ratio_min": min(ratios), "step_ratio_max": max(ratios)}
+    if span:
+        middle = (levels[31] + levels[32]) / 2
+        running_span = min(levels[0] - middle, middle - levels[63])
+        if not running_span > 0:
+            raise MeasureError("the running span is not positive")
+        figures["range_mv"] = 1e3 * running_span
+        figures["span_ratio"] = (levels[0] - levels[63]) / (held[0] - held[63])
+    return figures
 
 
 def running_windows(log):
@@ -273,9 +277,12 @@ def post_trim(folder, lo_hz, count=3):
         code = log_value(log, f"held_step_code_{rank}")
         if code != int(code) or not 0 <= code <= 62 or abs(steps[int(code)] - ranked[rank - 1]) > 1e-9:
             raise MeasureError(f"the deck's step {rank} at code {code:g} is not rank {rank} of the held sweep's steps")
+    span = log_value(log, "span_levels")
+    if span not in (0, 1):
+        raise MeasureError(f"span_levels = {span:g} is neither 0 nor 1")
     t, (running,) = read_columns(Path(folder, "running.txt"), 1)
     levels = window_levels(t, running, running_windows(log), lo_hz)
-    return trim_running_figures(held, levels, count)
+    return trim_running_figures(held, levels, count, span=bool(span))
 
 
 # log reading

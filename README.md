@@ -131,7 +131,15 @@ in the pair's current, so IM3 against the fundamental at the IF is what it is
 at the pair: the intercept at the gates is sqrt(4/3 gm1/|gm3|) of differential
 peak voltage, referred to the pins by the coupling ratio and to 100 ohm. At
 ff_cold (gm1 3.65 mS, gm3 -112 mA/V^3, coupling 0.928) that is -6.0 dBm,
-against -6.2 dBm from the two levels (-35 and -25 dBm) of the two-tone run.
+against -6.2 dBm from the two levels (-35 and -25 dBm) of the two-tone run. The
+short bench model_pair gives that closed form at every corner from the pair's
+sweep and the coupling alone, and the project's row iip3_model_fit holds it to
+the same -8 dBm; the planted model fault is aimed at it.
+
+`make twotone` (outside CI, doc/twotone.txt) runs the same two-tone test on
+transistors, extracted core, at -27 and -21 dBm a tone: -4.24, -6.11, -3.57
+and -5.35 dBm at tt, ss_cold, ff_hot and ff_cold, so the model is 0.76 and
+0.82 dB pessimistic at tt and ff_cold and within 0.13 dB at the other two.
 
 ## Pins
 
@@ -182,9 +190,9 @@ signoff sim signoff/arclo.toml trim --corner ff_hot --at vdd=1.62,1.98 --samples
 
 Add `--schematic` to simulate the core's schematic instead of its extracted
 layout. `make layout` redraws the core. `make crossings`, `make operating`,
-`make ranges`, `make mismatch` and `make triode` run the records kept outside
-CI (doc/crossings.csv, doc/operating.txt, doc/ranges.txt, doc/cm_mismatch.txt,
-doc/triode_ratio.txt), and `make plots` draws the datasheet's
+`make ranges`, `make twotone`, `make mismatch` and `make triode` run the records
+kept outside CI (doc/crossings.csv, doc/operating.txt, doc/ranges.txt,
+doc/twotone.txt, doc/cm_mismatch.txt, doc/triode_ratio.txt), and `make plots` draws the datasheet's
 plots from the last `make signoff` (it installs matplotlib).
 
 ### CI time

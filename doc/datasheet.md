@@ -111,15 +111,34 @@ come, at each corner, from three block simulations on transistors (tools/model.p
   held apart a DC sweep of the LO gives the quad's switching edge;
 - the pair and quad with a 2.45 GHz tone on the gates, the LO running and the IF clamped give the
   conversion at 2.4 GHz;
-- the whole analog block at code 32 gives the coupling from the RF pins to the gates (.ac), each
-  DAC bit's current (quad held), and with the LO running the IF load (from a 40 MHz test current)
-  and the pre-trim offset.
+- the whole analog block at code 32 gives the coupling from the RF pins to the gates (.ac), and
+  with the LO running the IF load (from a 40 MHz test current), the pre-trim offset and each DAC
+  bit's current (the levels at code 0 and at each bit alone, over that load). The mismatch run of
+  the offset (offset_mc, 48 samples) takes the bits' currents from held operating points instead,
+  to keep its cost down.
 
 The IIP3 follows from the first alone: the switching and the load are linear in the pair's
 current, so the intercept at the gates is sqrt(4/3 gm1/|gm3|), referred to the pins through the
-coupling ratio. At ff_cold that gives -6.0 dBm against the two-tone run's -6.2 dBm. The model
+coupling ratio. A short bench (model_pair) gives that closed form at every corner, and the row
+iip3_model_fit holds it to -8 dBm as well: -4.76, -5.85, -3.54 and -5.97 dBm at tt, ss_cold,
+ff_hot and ff_cold (`signoff sim signoff/arclo.toml model_pair`, commit b326d77), against -5.01,
+-6.03, -3.70 and -6.16 dBm from the model's two-tone run at -35 and -25 dBm. The model
 matches magnitude and sign; the RF path's phase (about 80 degrees at 2.41 GHz) and the RF input's
 admittance (0.16 dB at the bench's 50 ohm) are not modelled.
+
+The model's IIP3 stands beside a two-tone run on transistors (`make twotone`, doc/twotone.txt:
+extracted core, nominal devices, -27 and -21 dBm a tone, IM3 at 9 and 12 MHz over 1 us). The model
+is pessimistic by 0.76 dB at tt and 0.82 dB at ff_cold, and within 0.13 dB at ss_cold and ff_hot.
+
+| corner | transistors, two-tone (dBm) | IM3 slope (dB/dB) | model, two-tone (dBm) | model minus transistors (dB) |
+|---|---|---|---|---|
+| tt | -4.24 | 2.93 | -5.00 | -0.76 |
+| ss_cold | -6.11 | 2.88 | -6.03 | +0.08 |
+| ff_hot | -3.57 | 2.98 | -3.70 | -0.13 |
+| ff_cold | -5.35 | 2.87 | -6.17 | -0.82 |
+
+That record ran on the cells before the DAC master went from 69 to 67 units; the change moved the
+transistors' figure at ff_hot, -27 dBm, by 0.02 dB.
 
 ![Two-tone test](twotone.png)
 
@@ -141,12 +160,13 @@ of the common mode's sigma.
 
 ## Trim DAC
 
-The DAC steers 63 units of about 0.15 uA between IFP and IFN. With the LO running, both devices of a
-quad pair conduct at each crossing and lower the IF resistance to 0.71 to 0.85 of its held value,
-so the span and step are quoted in operation (the trim bench scales its held sweep by a run with
-the LO running). Taking every step by that one ratio is an open finding of the review: a
-review run found the running step at the 31 to 32 carry at 0.735 of the held step, against a
-span ratio of 0.831 at that sample, and the steps with the LO running are not yet measured.
+The DAC steers 63 units of about 0.155 uA between IFP and IFN, from a master of 67 units. With the
+LO running, both devices of a quad pair conduct at each crossing and lower the IF resistance to
+about 0.8 of its held value, so the span and the step are quoted in operation. The trim bench
+sweeps the 64 codes with the quad held, then runs the LO and reads the levels at codes 0, 31, 32 and
+63 and at both codes of the held sweep's three largest steps, each the mean of 12 LO periods.
+The span is the smaller distance from the mid point (codes 31 and 32) to either end. Both rows are
+designed for 5% margin: at least 31.5 mV of span at 1.62 V and at most 1.425 mV of step.
 
 ![Trim DAC transfer, quad held](trim.png)
 

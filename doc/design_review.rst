@@ -495,7 +495,10 @@ Figures quoted here come from the runs named beside them.
        quad held picks the three largest held steps, and one transient with
        the LO running steps through codes 0, 31, 32, 63 and both codes of each
        of those steps, each level the mean of 12 LO periods after 35 ns (one
-       code) or 55 ns (a longer jump). Waits of 60 and 80 ns moved the steps
+       code) or 55 ns (a longer jump); at 1.8 and 1.98 V, where the span is
+       not judged, codes 31, 32 and 63 are left out unless they belong to a
+       step (the largest step at ss_cold, 1.98 V, sample 2 read 1.40347 mV
+       either way). Waits of 60 and 80 ns moved the steps
        by 2.6 uV at most (doc/failures/trim_running_settling.rst). The DAC
        master went from 69 to 67 units for 5% margin on both rows: span
        32.35 mV at worst (ff_hot, 1.62 V), largest step 1.404 mV at worst

@@ -41,22 +41,20 @@ signoff/pending.
 The replica is one whole branch of the core, device for device. Its own
 mismatch against the core's moves the IF common mode open loop, so the tail
 fingers are 9/3 um and the load units 15/3 um for area; the common mode's
-sigma over mismatch is 8.3 to 11.7 mV (CI run of c0c857a), and `make mismatch` (doc/cm_mismatch.txt)
+sigma over mismatch is 4.8 to 7.3 mV (CI run of ff34248; 8.3 to 11.7 mV on
+another draw, the CI run of c0c857a), and `make mismatch` (doc/cm_mismatch.txt)
 gives each device group's part of it.
 
 ![arclo_core layout](doc/arclo_core.png)
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit c0c857a,
-with an empty HOME: 26 of 26 rows of signoff/arclo.toml met, and faults 2 of 3
-caught there. The model fault (the reference diode drawn as LVT) is no longer
-caught and is listed in signoff/pending (doc/failures/fault_model_reference.rst),
-so that run ended SIGNOFF FAIL and, with the miss listed, ends SIGNOFF OPEN.
-signoff/arclo_core.toml, which that run did not reach, passed in `signoff run`
-on the same layout (2 of 2, fault 1 of 1). The run took 66 minutes of wall time
-on 8 cores and 204 CPU-minutes of user time, 20 minutes of it in the model
-fault's runs that did not finish. The mixer core
+Figures from `signoff run` in `.ci/run` on a clean clone of commit ff34248,
+with an empty HOME: SIGNOFF PASS on both configurations, 27 of 27 rows of
+signoff/arclo.toml met with faults 3 of 3 caught, and signoff/arclo_core.toml
+2 of 2 with its fault caught. The run took 30.3 minutes of wall time on 8 cores
+and 218 CPU-minutes of user time, over the 30 minutes and about 160
+CPU-minutes aimed at (see CI time). The mixer core
 is the extracted layout with its wiring capacitance in every bench that
 includes it ("extracted core"); the other blocks are schematics. "Model" rows
 come from the Verilog-A model, its parameters from block simulations on the
@@ -68,49 +66,62 @@ has them.
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 16.22 dB | tt | met, extracted core |
-| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.76 dB | ff_hot (17.95 at ss_cold) | met, extracted core |
-| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 25.00 MHz | ss_cold | met, extracted core |
-| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 26.77 MHz | ss_cold | met, extracted |
-| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.93 nV/rtHz | ff_hot | met, extracted core |
-| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 2.52 mV | ss_cold sample 2 | met, extracted core |
-| offset_pretrim: IF offset before trim (reported) | none | -7.34 to 7.85 mV | 8 samples | reported, extracted core |
-| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.67 mV | ss_cold sample 5 | met, model fed by the extracted core |
-| offset_trim_stretch (stretch) | <= 5 mV | 2.67 mV | ss_cold sample 5 | met, model |
+| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.77 dB | ff_hot (17.95 at ss_cold) | met, extracted core |
+| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 25.01 MHz | ss_cold | met, extracted core |
+| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 26.79 MHz | ss_cold | met, extracted |
+| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.92 nV/rtHz | ff_hot | met, extracted core |
+| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 0.91 mV | ss_cold sample 1 | met, extracted core |
+| offset_pretrim: IF offset before trim (reported) | none | -13.93 to 7.81 mV | 8 samples | reported, extracted core |
+| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.71 mV | tt sample 5 | met, model fed by the extracted core |
+| offset_trim_stretch (stretch) | <= 5 mV | 2.71 mV | tt sample 5 | met, model |
 | cal_time: reset release to DONE, 2 samples a corner | <= 320 ns | 265.3 ns | every corner | met, extracted core |
 | supply_current at tt | <= 1 mA | 0.656 mA | tt | met, extracted core |
-| trim_range: span each side of mid code at 1.62 V, LO running, 2 samples | >= 30 mV | 31.37 mV | ff_hot, sample 1 | met, extracted core |
-| trim_lsb: largest step, 1.62 to 1.98 V, LO running, 2 samples | <= 1.5 mV | 1.333 mV | ss_cold, 1.98 V, sample 2 | met, extracted core |
+| trim_range: span each side of mid code at 1.62 V, levels with the LO running, 2 samples | >= 30 mV | 32.35 mV | ff_hot, sample 1 | met, extracted core |
+| trim_lsb: largest step, 1.62 to 1.98 V, levels with the LO running, 2 samples | <= 1.5 mV | 1.404 mV | ss_cold, 1.98 V, sample 2 (code 7 to 8) | met, extracted core |
 | comparator_offset: sigma of 20 samples | <= 2 mV | 0.759 mV | tt | met, schematic |
 | replica_phase_margin (double injection), quad held | >= 60 deg | 65.6 deg | ff_hot | met, extracted core |
 | replica_phase_margin_crossing (the project's row): LOP and LON at the LO common mode | >= 60 deg | 65.7 deg | ff_hot | met, extracted core |
 | startup_settle: IF common mode within 10 mV | <= 1000 ns | 628 ns | ss_cold | met, extracted core |
-| if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.040 to 1.111 V | ss_cold | met, extracted core |
+| if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.056 to 1.099 V | ss_cold | met, extracted core |
 | model_gain: model against transistors, conversion gain | <= 1 dB | 0.133 dB | ff_hot (0.111 to 0.133) | met, model |
-| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.16 dBm | ff_cold (-3.70 at ff_hot) | met, model |
-| iip3_stretch (stretch) | >= -3 dBm | -6.16 dBm | ff_cold | missed, model |
+| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.15 dBm | ff_cold (-3.71 at ff_hot) | met, model |
+| iip3_model_fit (the project's row): the model's IIP3 in closed form from its pair sweep and coupling | >= -8 dBm | -5.97 dBm | ff_cold (-3.54 at ff_hot) | met, model |
+| iip3_stretch (stretch) | >= -3 dBm | -6.15 dBm | ff_cold | missed, model |
 | logic_bench: search around the model in d_cosim, 336 checks | 0 failures | 0 | tt | met, model |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (sky130hd, 20 ns, 5% derate) | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | setup slow, hold fast | met |
-| replica_copy_error (the project's row), nominal devices | within +-10 mV | 5.11 mV | ss_cold | met, extracted core |
-| replica_copy_error_sigma (the project's row): sigma of 12 samples | <= 15 mV | 10.49 mV | ss_cold | met, extracted core |
+| replica_copy_error (the project's row), nominal devices | within +-10 mV | 5.22 mV | ss_cold | met, extracted core |
+| replica_copy_error_sigma (the project's row): sigma of 12 samples | <= 15 mV | 6.88 mV | ss_cold | met, extracted core |
 | vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.395 V, 0.540 V | ss_cold, ff_hot | met, extracted core |
 
 The IF common mode at each corner, mean and sigma over the 12 samples (from
 the mean +- 3 sigma that signoff judges), and the copy error's sigma: tt
-1.075 V, 9.6 mV, 8.4 mV; ss_cold 1.075 V, 11.7 mV, 10.5 mV; ff_hot 1.073 V,
-8.3 mV, 7.1 mV; ff_cold 1.070 V, 9.2 mV, 8.0 mV. The phase margin, held and at
-the LO crossing: tt 69.2 and 69.3 deg, ss_cold 75.9 and 77.1 deg, ff_hot 65.6
-and 65.7 deg, ff_cold 68.6 and 68.7 deg.
+1.077 V, 5.7 mV, 5.2 mV; ss_cold 1.077 V, 7.3 mV, 6.9 mV; ff_hot 1.075 V,
+4.8 mV, 4.1 mV; ff_cold 1.072 V, 5.2 mV, 4.5 mV. The DAC master's two fewer
+instances redrew every later device's mismatch in CI's fixed seeds, so these
+samples are another chip than those of the run before (sigma 8.3 to 11.7 mV);
+twelve samples fix a sigma only to about 20%. The phase margin, held and at
+the LO crossing: tt 69.2 and 69.3 deg, ss_cold 76.0 and 77.2 deg, ff_hot 65.6
+and 65.7 deg, ff_cold 68.6 and 68.6 deg.
+
+The trim rows in operation at each corner (span at 1.62 V, least of two
+samples, and its margin over 30 mV; largest step at any supply and its margin
+under 1.5 mV): tt 36.43 mV (21%), 1.310 mV (13%); ss_cold 38.97 mV (30%),
+1.404 mV (6.4%); ff_hot 32.35 mV (7.8%), 1.182 mV (21%); ff_cold 34.27 mV
+(14%), 1.217 mV (19%).
 
 The model against the transistors at each corner (conversion gain model /
-transistors, error, IIP3): tt 16.09 / 16.22 dB, 0.132 dB, -5.01 dBm; ss_cold
-17.84 / 17.95 dB, 0.111 dB, -6.03 dBm; ff_hot 13.63 / 13.76 dB, 0.133 dB,
--3.70 dBm; ff_cold 16.48 / 16.60 dB, 0.118 dB, -6.16 dBm.
+transistors, error, IIP3 from the model's two-tone run, in closed form, and on
+transistors from `make twotone`): tt 16.10 / 16.22 dB, 0.129 dB, -5.01, -4.76
+and -4.24 dBm; ss_cold 17.85 / 17.95 dB, 0.097 dB, -6.03, -5.85 and -6.11 dBm;
+ff_hot 13.64 / 13.77 dB, 0.133 dB, -3.71, -3.54 and -3.57 dBm; ff_cold 16.48 /
+16.60 dB, 0.116 dB, -6.15, -5.97 and -5.35 dBm.
 
-The planted faults: the replica amplifier's inputs swapped (VLG rails, caught
-by vlg_high_margin), the search's polarity (the Icarus bench) and one quad
-finger's gate on the wrong LO phase (LVS of the core) are caught; the
-reference diode drawn as LVT, aimed at the model's IIP3, is not (see Status).
+The planted faults are all caught: the replica amplifier's inputs swapped
+(VLG rails, caught by vlg_high_margin), the reference diode drawn as LVT (the
+starved pair takes the model's closed-form IIP3 below -8 dBm at ss_cold and
+ff_cold, caught by iip3_model_fit), the search's polarity (the Icarus bench)
+and one quad finger's gate on the wrong LO phase (LVS of the core).
 
 ### The model
 
@@ -121,8 +132,9 @@ with the quad held and the IF clamped (gm1, gm3, the sign, and a DC sweep of
 the LO for the quad's switching edge); the pair and quad with a 2.45 GHz tone
 on the gates, the LO running and the IF clamped (the conversion at 2.4 GHz);
 and the whole analog block at code 32 (the coupling from the pins to the
-gates, each DAC bit's current, and with the LO running the IF load from a
-40 MHz test current and the pre-trim offset). It then compares a 2.41 GHz
+gates, and with the LO running the IF load from a 40 MHz test current, the
+pre-trim offset and each DAC bit's current, from the levels at code 0 and at
+each bit alone; offset_mc takes the bits held). It then compares a 2.41 GHz
 transient of the model with one of the transistors over the gain bench's
 window, and runs the two-tone test on the model.
 
@@ -199,25 +211,33 @@ plots from the last `make signoff` (it installs matplotlib).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trim | 24 | 50.0 |
-| cal | 8 | 44.4 |
-| offset_mc | 48 | 25.9 |
-| startup (12 samples a corner) | 52 | 25.3 |
-| noise | 4 | 15.3 |
-| model | 4 | 12.9 |
-| gain | 4 | 12.2 |
-| replica_op (12 samples a corner) | 52 | 3.1 |
-| comp | 20 | 2.8 |
-| replica, ifbw, idd, logic, flow, reset | 19 | 3.0 |
-| faults, pytest, layout | | the rest |
+| trim | 24 | 59.6 |
+| cal | 8 | 44.8 |
+| startup (12 samples a corner) | 52 | 26.3 |
+| offset_mc | 48 | 26.2 |
+| noise | 4 | 16.6 |
+| model | 4 | 16.5 |
+| gain | 4 | 13.0 |
+| model_pair | 4 | 3.7 |
+| replica_op (12 samples a corner) | 52 | 3.5 |
+| comp | 20 | 2.7 |
+| replica, ifbw, idd, logic, flow, reset | 19 | 3.3 |
+| faults (1 minute), pytest, layout | | the rest |
 
-The runs of each bench add up the time from each one-thread run's deck to its
-log in the clean-clone CI run of c0c857a (run under contention, so over its CPU
-time); /usr/bin/time gave 204 CPU-minutes of user time for the whole of
-`.ci/run` and 66 minutes of wall time on 8 cores, far past the 30 minutes aimed
-at: the faults stage took 40 minutes, most of it the model fault's model runs,
-which ran into their time limit. The larger replica and core slowed the
-whole-chain benches by 7 to 37% (cal the most).
+The runs of each bench add up the time from each one-thread run's first file
+to its last in the clean-clone CI run of ff34248 (eight runs at once, so over
+their CPU time); /usr/bin/time gave 218 CPU-minutes of user time for the whole
+of `.ci/run` and 30.3 minutes of wall time on 8 cores. That is over the 30
+minutes and about 160 CPU-minutes aimed at, and on 2 cores it projects to
+about 110 minutes against CI's 120. The trim bench reads its levels with the
+LO running and costs about what the held transient did (tt, 1.98 V: 146 to
+161 against 147 to 172 CPU-seconds, run side by side); the model's running
+DAC bits add about a minute to each model run. signoff starts the benches in
+the order of the rows, so the model bench's four runs of about 4 minutes start
+last and set the end of the run. A clean-clone run of 88ea299, before this
+work, was measured on another machine at 20.8 minutes and 150 CPU-minutes;
+on this machine the same benches (the CI run of c0c857a) took 204
+CPU-minutes, about 184 without the model fault's runs that hit their limit.
 
 ## Layout of the sources
 
@@ -233,17 +253,15 @@ whole-chain benches by 7 to 37% (cal the most).
 | tools/ | gm/ID tables from ngspice sweeps (`make gmid`, written to build/gmid), bench measurements, the model bench, offset_mc, the logic bench around the model, the crossing runner, the datasheet plots, the area estimate |
 | tests/ | pytest tests; cases/ holds the project's own test decks, faults/ the planted bugs |
 | signoff/ | configurations, the locked limits and the pending list |
-| crossings/, design/ | configurations for `signoff sim` alone: the crossing corners, and the operating-point benches |
-| doc/ | datasheet, design review table, comparator figures, crossing, operating and range records, notes on design failures |
+| crossings/, design/ | configurations for `signoff sim` alone: the crossing corners, the operating-point benches and the two-tone test on transistors |
+| doc/ | datasheet, design review table, comparator figures, crossing, operating, range and two-tone records, notes on design failures |
 
 ## Status
 
 Every row of the specification is built and run. The rows are met at the four
-corners with the core extracted, and the transistor rows at the six crossings;
-the stretch row iip3_stretch is not met (-6.2 dBm at ff_cold against -3 dBm;
-it would need degeneration and its noise). Three items stand in
-`signoff/pending`: the specification's triode loads, out of reach as above;
-the trim rows, which still take every step with the LO running by one span
-ratio that a review run at one carry did not bear out (trim_running_steps);
-and the planted model fault, which the design with 9/3 um tails no longer
-lets fail the IIP3 row. The datasheet is doc/datasheet.md.
+corners with the core extracted, and the transistor rows at the six crossings
+(recorded before the trim bench read its levels with the LO running, see
+doc/design_review.rst); the stretch row iip3_stretch is not met (-6.1 dBm at
+ff_cold against -3 dBm; it would need degeneration and its noise). One item
+stands in `signoff/pending`: the specification's triode loads, out of reach as
+above. The datasheet is doc/datasheet.md.

@@ -18,7 +18,7 @@ save v(ifp) v(ifn) v(done) v(vdd)
 * run 1: power-up and search
 * The supply ramps over 100 ns with the LO running and reset is released 1 us later, as the pin
 * table asks. A 30 ps step limit gave the same code and offset as 20 ps at tt (0.502 mV both).
-* KLU: the same figures as Sparse in less time (trim and model load benches)
+* KLU: the same figures as Sparse (cal and gain at tt) in about 10% less time
 option klu
 tran 10p 1440n 0 30p
 let ifd = v(ifp) - v(ifn)

@@ -15,7 +15,7 @@ XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk rst_n load ci5 ci4 ci3 ci2 ci1 ci0
 save v(ifp) v(ifn) v(rfp) v(rfn) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
 
 * run 1: the search
-* KLU: the same figures as Sparse in less time (trim and model load benches)
+* KLU: the same figures as Sparse (cal and gain at tt) in about 10% less time
 option klu
 tran 10p 400n 0 30p
 let half = v(vdd)[0] / 2

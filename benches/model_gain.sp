@@ -21,7 +21,7 @@ REN en_s en 50
 XDUT vdd 0 rfp rfn lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 comp arclo_analog
 
 .control
-* KLU: the same figures as Sparse in less time (trim and model load benches)
+* KLU: the same figures as Sparse (cal and gain at tt) in about 10% less time
 option klu
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 10p 250n 0 10p

@@ -54,7 +54,9 @@ with an empty HOME: SIGNOFF PASS on both configurations, 27 of 27 rows of
 signoff/arclo.toml met with faults 3 of 3 caught, and signoff/arclo_core.toml
 2 of 2 with its fault caught. The run took 30.3 minutes of wall time on 8 cores
 and 218 CPU-minutes of user time, over the 30 minutes and about 160
-CPU-minutes aimed at (see CI time). The mixer core
+CPU-minutes aimed at (see CI time). A second clean-clone run, of c84d1ec (KLU
+in the cal, gain and model gain transients), gave the same figures in 30.1
+minutes and 214 CPU-minutes. The mixer core
 is the extracted layout with its wiring capacitance in every bench that
 includes it ("extracted core"); the other blocks are schematics. "Model" rows
 come from the Verilog-A model, its parameters from block simulations on the

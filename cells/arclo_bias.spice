@@ -38,8 +38,9 @@ Xdac_fixed VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 
 Cvbp VBP VSS 10f
 
 * trim DAC master
-* 67 separate copies of the DAC unit carry the master current, about 0.155 uA a unit. With the LO
-* running the quad's crossings bring the IF resistance to 0.71 to 0.84 of its held value. On the
+* 67 separate copies of the DAC unit carry the master current, so each unit carries 3% more than
+* with 69. With the LO running the quad's crossings bring the IF steps to 0.73 to 0.83 of their
+* held values (trim bench, CI run of ff34248, every corner, supply and sample). On the
 * trim bench's levels with the LO running (two samples), 69 copies left the span at 31.45 mV at
 * ff_hot, 1.62 V, short of the 31.5 mV that keeps 5% over the row; with 67 the span is 32.35 mV
 * there and the largest step 1.404 mV at ss_cold, 1.98 V, under the 1.425 mV that keeps 5% under

@@ -162,9 +162,9 @@ of the common mode's sigma.
 
 ## Trim DAC
 
-The DAC steers 63 units of about 0.155 uA between IFP and IFN, from a master of 67 units. With the
-LO running, both devices of a quad pair conduct at each crossing and lower the IF resistance to
-about 0.8 of its held value, so the span and the step are quoted in operation. The trim bench
+The DAC steers 63 units between IFP and IFN, each a copy of the 67 master units' current. With the
+LO running, both devices of a quad pair conduct at each crossing and bring each step to 0.73 to
+0.83 of its held value (trim bench, CI run of ff34248), so the span and the step are quoted in operation. The trim bench
 sweeps the 64 codes with the quad held, then runs the LO and reads the levels at codes 0, 31, 32 and
 63 and at both codes of the held sweep's three largest steps, each the mean of 12 LO periods.
 The span is the smaller distance from the mid point (codes 31 and 32) to either end. Both rows are

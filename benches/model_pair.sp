@@ -29,6 +29,11 @@ RCLN ifn ifn_c 1T
 XDUT vdd 0 rfpin rfnin lop lon ifp ifn iref clk en c5 c0 c0 c0 c0 c0 vg arclo_cshort
 
 .control
+* Every operating point here restarts through gmin stepping, since ngspice's plain Newton run
+* does not converge on this circuit from a cold start: going there at once gave the same gm1 and
+* gm3 (to 1e-10 at tt) in 80% of the CPU time.
+option noopiter
+
 * set the drive to the gates' own bias
 * The drive that draws no current from the gate feeds is the level the bias network itself
 * gives, so a slip in that network moves the pair here as it does in the block. The feeds are

@@ -66,6 +66,10 @@ let part = onoise_rnif[0]
 echo "part_if_load = $&part"
 destroy all
 save v(ifp) v(ifn) v(rfp) v(rfn)
+* the conversion gain at ngspice's default tolerance and with KLU, as in the gain bench: at tt the
+* same gain (16.2329 dB) and noise (10.4849 against 10.4848 nV/rtHz) in 70% of the CPU time
+option reltol=1e-3
+option klu
 tran 10p 150n 0 10p
 let ifd = v(ifp) - v(ifn)
 let rfd = v(rfp) - v(rfn)

@@ -175,6 +175,10 @@ alter @vclk[pulse] = [ 0 0 1 100p 100p 1 2 ]
 * KLU: the same levels as Sparse to 1e-10 in three quarters of the time (tt, 1.98 V, sample 1);
 * Sparse stays for the sweep, where KLU took 45% longer
 option klu
+* ngspice's default tolerance for the running levels: the largest step moved 0.07 uV and the span
+* 1.4 uV (ss_cold, 1.62 V, sample 1), the step 0.02 uV (tt, 1.98 V, sample 1), in 89% of the
+* transient's CPU time
+option reltol=1e-3
 save v(ifp) v(ifn)
 let t_end = t + 2.5e-9
 tran 10p $&t_end 0 20p

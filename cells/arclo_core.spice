@@ -30,7 +30,7 @@ XPN3 dn RFGN src VSS arclo_core_pair4 $ four pair fingers
 XPN4 dn RFGN src VSS arclo_core_pair4 $ four pair fingers
 
 * switching quad
-* 8 fingers of 3/0.15 um a device: L 0.15 for fT, and the replica takes two fingers of each
+* 8 fingers of 3/0.15 um a device: L 0.15 for fT; the replica copies all eight of XQ1 and of XQ2
 XQ11 IFP LOP dp VSS arclo_core_quad4 $ four quad fingers
 XQ12 IFP LOP dp VSS arclo_core_quad4 $ four quad fingers
 XQ21 IFN LON dp VSS arclo_core_quad4 $ four quad fingers

@@ -49,14 +49,12 @@ gives each device group's part of it.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit ff34248,
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 34e5f2d,
 with an empty HOME: SIGNOFF PASS on both configurations, 27 of 27 rows of
 signoff/arclo.toml met with faults 3 of 3 caught, and signoff/arclo_core.toml
-2 of 2 with its fault caught. The run took 30.3 minutes of wall time on 8 cores
-and 218 CPU-minutes of user time, over the 30 minutes and about 160
-CPU-minutes aimed at (see CI time). A second clean-clone run, of c84d1ec (KLU
-in the cal, gain and model gain transients), gave the same figures in 30.1
-minutes and 214 CPU-minutes. The mixer core
+2 of 2 with its fault caught. The run took 28.5 minutes of wall time on 8 cores
+and 203 CPU-minutes of user time (see CI time). The figures are those of the
+earlier clean-clone runs of ff34248 and c84d1ec to the digits shown. The mixer core
 is the extracted layout with its wiring capacitance in every bench that
 includes it ("extracted core"); the other blocks are schematics. "Model" rows
 come from the Verilog-A model, its parameters from block simulations on the
@@ -213,33 +211,44 @@ plots from the last `make signoff` (it installs matplotlib).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| trim | 24 | 59.6 |
-| cal | 8 | 44.8 |
-| startup (12 samples a corner) | 52 | 26.3 |
-| offset_mc | 48 | 26.2 |
-| noise | 4 | 16.6 |
-| model | 4 | 16.5 |
-| gain | 4 | 13.0 |
-| model_pair | 4 | 3.7 |
-| replica_op (12 samples a corner) | 52 | 3.5 |
-| comp | 20 | 2.7 |
-| replica, ifbw, idd, logic, flow, reset | 19 | 3.3 |
+| trim | 24 | 56.1 |
+| cal | 8 | 39.0 |
+| startup (12 samples a corner) | 52 | 28.4 |
+| offset_mc | 48 | 24.3 |
+| model | 4 | 16.1 |
+| gain | 4 | 12.4 |
+| noise | 4 | 11.6 |
+| model_pair | 4 | 3.5 |
+| replica_op (12 samples a corner) | 52 | 3.3 |
+| comp | 20 | 3.2 |
+| replica, ifbw, idd, logic, flow, reset | 19 | 3.9 |
 | faults (1 minute), pytest, layout | | the rest |
 
 The runs of each bench add up the time from each one-thread run's first file
-to its last in the clean-clone CI run of ff34248 (eight runs at once, so over
-their CPU time); /usr/bin/time gave 218 CPU-minutes of user time for the whole
-of `.ci/run` and 30.3 minutes of wall time on 8 cores. That is over the 30
-minutes and about 160 CPU-minutes aimed at, and on 2 cores it projects to
-about 110 minutes against CI's 120. The trim bench reads its levels with the
-LO running and costs about what the held transient did (tt, 1.98 V: 146 to
-161 against 147 to 172 CPU-seconds, run side by side); the model's running
-DAC bits add about a minute to each model run. signoff starts the benches in
-the order of the rows, so the model bench's four runs of about 4 minutes start
-last and set the end of the run. A clean-clone run of 88ea299, before this
-work, was measured on another machine at 20.8 minutes and 150 CPU-minutes;
-on this machine the same benches (the CI run of c0c857a) took 204
-CPU-minutes, about 184 without the model fault's runs that hit their limit.
+to its last in the clean-clone CI run of 34e5f2d (eight runs at once, so over
+their CPU time); /usr/bin/time gave 203 CPU-minutes of user time for the whole
+of `.ci/run` and 28.5 minutes of wall time on 8 cores. On 2 cores that
+projects to about 105 minutes against CI's 120. Against the previous run
+(ff34248: 218 CPU-minutes, 30.3 minutes), the noise bench's gain transient runs
+at ngspice's default tolerance with KLU (the same gain and noise at tt in 70%
+of the CPU time), the trim bench's running levels at the default tolerance
+(steps within 0.07 uV, span within 1.4 uV, 89% of the transient's time), and
+the model pair's operating points go straight to gmin stepping (the same gm1
+and gm3 to 1e-10 in 80% of the time). Two more levers were measured and left
+out: a 4 ns step limit in the start-up run saved 13% at tt and nothing at
+ss_cold, and ending it at 1200 ns instead of 1600 ns would move the common
+mode it reads by up to 1.7 mV (ss_cold, sample 7: 1.0778 V at 1200 ns,
+1.0762 V at 1600 ns, still drifting). A 60 ps or a 20 ps step limit in the cal
+run cost more than its 30 ps (337 and 308 against 250 CPU-seconds at tt).
+signoff starts the benches in the order of the rows, so the model bench's four
+runs of about 4.4 minutes start last and set the end of the run.
+
+The aim of about 160 CPU-minutes was set on another machine, where a
+clean-clone run of 88ea299 took 20.8 minutes and 150 CPU-minutes; on this
+machine about the same benches (the CI run of c0c857a) took about 184
+CPU-minutes without the model fault's runs that hit their limit, so this
+machine's figures run about 1.2 times that machine's. 203 here is about 165
+there.
 
 ## Layout of the sources
 

@@ -39,7 +39,7 @@ DONE, and the searched code returns when LOAD falls.
 
 ## Results
 
-Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit ff34248.
+Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit ff34248; the clean-clone run of 34e5f2d gave the same figures to the digits shown.
 "Extracted" means the mixer core is its extracted layout and the other blocks are schematics;
 "schematic" that no drawn block is involved; "model" that the figure comes from the Verilog-A
 model with its parameters from block simulations at that corner. Worst is over the four corners and
@@ -94,7 +94,7 @@ extracted core, on the benches it moves, on the cells of commit f72c42e. The lim
 
 | input | nominal | swept | holds | what limits it | benches |
 |---|---|---|---|---|---|
-| LO common mode | 1.0 V | 0.90 to 1.10 V | 0.90 to 1.06 V (0.91 to 1.04 V at 3 sigma of mismatch) | the IF common mode follows the LO common mode plus 67 to 73 mV and leaves 1.15 V at 1.10 V (1.173 V at tt); its 3 sigma of mismatch is up to 31 mV | replica, startup, gain (0.94 and 1.06 V) |
+| LO common mode | 1.0 V | 0.90 to 1.10 V | 0.90 to 1.06 V (0.92 to 1.04 V at 3 sigma of mismatch: with the 11.7 mV sigma of the extracted core in the CI run of c0c857a, the mean - 3 sigma at 0.91 V is about 0.949 V) | the IF common mode follows the LO common mode plus 67 to 73 mV and leaves 1.15 V at 1.10 V (1.173 V at tt); its 3 sigma of mismatch is up to 31 mV | replica, startup, gain (0.94 and 1.06 V) |
 | LO amplitude, peak a side | 0.4 V | 0.3 to 0.5 V | 0.3 to 0.5 V | gain falls 0.3 dB at 0.3 V at tt and ff_hot; the replica is unmoved | replica, startup, gain |
 | IREF | 50 uA | 40 to 60 uA | 45 to 55 uA | every swept row holds; at 40 and 60 uA only the replica and start-up were swept, and the phase margin is 60.5 deg at 60 uA at ss_cold | replica, startup, trim and gain (45 and 55 uA) |
 | CLK | 50 MHz | 45.5 to 62.5 MHz | 45.5 to 62.5 MHz | DONE comes 291 ns after release at 45.5 MHz, against 320 ns | cal |

@@ -58,9 +58,12 @@ Figures quoted here come from the runs named beside them.
      - At ss, -40 C a narrow quad device needs V_GS 0.72 V at 75 uA, which
        pushes the pair into triode at each LO crossing.
      - Quad devices 24 um at L 0.15 um. With the held quad at 162 uA and body
-       effect, V_GS is 0.73 V at tt and 0.82 V at ss_cold, and the pair keeps
-       0.36 V of V_DS there (operating bench).
-     - row conversion_gain at ss_cold
+       effect, V_GS is 0.73 V at tt and 0.82 V at ss_cold (operating bench).
+       The case is the LO crossing: there the transient gain bench gives the
+       pair's least V_DS as 0.164 V at ss_cold (0.238 V at tt, 0.328 V at
+       ff_hot, 0.241 V at ff_cold; pair_vds_min_v, clean-clone CI run of
+       34e5f2d, extracted core). The held quad's 0.36 V is not the case.
+     - row conversion_gain at ss_cold; gain bench pair_vds_min_v
    * - DR-5
      - moderate
      - A comparator clocked after DONE kicks 40 to 65 fC into each IF node per
@@ -477,13 +480,20 @@ Figures quoted here come from the runs named beside them.
        carries in triode at 1.98 V exceeds the most it carries at 1.62 V
        with VLG at 0.15 V.
      - None possible; the loads stay saturated LVT PMOS units in parallel
-       with res_high_po. Three attempts, by make triode (benches/triode_ratio.sp,
-       doc/triode_ratio.txt), each a ratio above 1 at ss_cold: the triode
-       PMOS alone, 1.42 to 1.46 for W/L 5 at L 1 to 4 (1.70 to 1.75 with V_SD
-       0.1 V inside the edge); in parallel with the core's res_high_po, 1.98;
-       with the IF node at the row's edges (0.95 V at 1.62 V, 1.15 V at
-       1.98 V), 1.10 to 1.12. The triode wording is listed as out of reach
-       with its best figure, 1.10.
+       with res_high_po. Three attempts, by make triode
+       (benches/triode_ratio.sp, doc/triode_ratio.txt), at ss_cold: the
+       triode PMOS alone, 1.42 to 1.46 for W/L 5 at L 1 to 4 (1.70 to 1.75
+       with V_SD 0.1 V inside the edge); in parallel with the core's
+       res_high_po at the pair's current (167.7 uA), 1.95; with the IF node
+       as far toward the row's edges as the 3-sigma spread of the CI run of
+       34e5f2d allows (0.972 V at 1.62 V, 1.128 V at 1.98 V; sigma 7.3 mV),
+       1.16 to 1.19 at L 1 to 4 and 0.98 at 1.75/0.35 um by V_SG - |V_th|,
+       while by BSIM4's V_dsat no size is in triode at 1.62 V (23 to 35 mV
+       short) and the ratio is 1.16 to 1.57 at tt and ff_cold. The triode
+       wording is listed as out of reach with its best figure, 0.98 by the
+       threshold criterion, for a device that V_dsat puts out of triode
+       (R8-2: the earlier "at best 1.10" was not the best figure, and the
+       bench ran at 162 uA rather than the pair's current).
      - signoff/pending (load_triode); make triode
    * - R6-3
      - moderate
@@ -918,9 +928,11 @@ Runs outside CI
 ``make ranges`` swept the LO common mode, the LO amplitude, IREF and the clock
 on the benches each moves, at the four corners, on the cells of commit f72c42e
 (doc/ranges.txt, failures included; the earlier run was on commit 12b6463);
-doc/datasheet.md gives the ranges that hold. ``make operating``, ``make
-mismatch`` and ``make triode`` were run on the same cells (doc/operating.txt,
-doc/cm_mismatch.txt, doc/triode_ratio.txt).
+doc/datasheet.md gives the ranges that hold. ``make operating`` and ``make
+mismatch`` were run on the same cells (doc/operating.txt,
+doc/cm_mismatch.txt); ``make triode`` ran again on commit 864633e with the
+pair's current and the 3-sigma margin (doc/triode_ratio.txt; its bench uses
+kit devices alone, so the record does not depend on the project's cells).
 
 The planted model fault was chosen by ``signoff sim`` of the model bench on a
 scratch configuration whose schematic folder held one slipped cell: the pair's

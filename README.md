@@ -31,12 +31,14 @@ netlist. The other blocks are simulated from their schematics.
 
 The loads are saturated LVT PMOS devices in parallel with res_high_po, not
 the triode PMOS loads that the specification names. A triode PMOS cannot hold
-the IF common mode near 1.05 V over 1.62 to 1.98 V at a fixed branch current:
-the least current it carries in triode at 1.98 V is 1.42 to 1.46 times the most
-it carries at 1.62 V at ss_cold, whatever its W/L, and still 1.10 times with
-the common mode at the edges of its 0.95 to 1.15 V window (`make triode`,
-doc/triode_ratio.txt). The triode wording is listed as out of reach in
-signoff/pending.
+the IF common mode in its window over 1.62 to 1.98 V at a fixed branch
+current: at ss_cold the least current it carries in triode at 1.98 V is 1.42
+to 1.46 times the most it carries at 1.62 V for L 1 to 4 um. With the common
+mode as far toward the edges of its 0.95 to 1.15 V window as its 3-sigma
+spread allows, the best figure is 0.98, for a 1.75/0.35 um device judged by
+V_SG - |V_th|; by BSIM4's own V_dsat that device, like every other size, is
+not in triode at 1.62 V at ss_cold (`make triode`, doc/triode_ratio.txt). The
+triode wording is listed as out of reach in signoff/pending.
 
 The replica is one whole branch of the core, device for device. Its own
 mismatch against the core's moves the IF common mode open loop, so the tail

@@ -150,8 +150,10 @@ Each IF node is loaded by four LVT PMOS units of 15/3 um, saturated, in parallel
 res_high_po. The specification names triode PMOS loads, and that wording is not met: a triode
 PMOS cannot hold the common mode near 1.05 V from 1.62 to 1.98 V at a fixed branch current. At
 ss_cold the least current a PMOS carries in triode at 1.98 V is 1.42 to 1.46 times the most it
-carries at 1.62 V with its gate at 0.15 V, whatever its W/L, and 1.10 times with the common mode
-at the edges of its window (`make triode`, doc/triode_ratio.txt, schematic).
+carries at 1.62 V with its gate at 0.15 V, whatever its W/L at L 1 to 4 um. With the common mode
+as far toward the window's edges as its 3-sigma spread allows, the best is 0.98 (1.75/0.35 um, by
+V_SG - |V_th|), a device that BSIM4's V_dsat puts out of triode at 1.62 V; by V_dsat no size is in
+triode there (`make triode`, doc/triode_ratio.txt, schematic).
 
 The units' gate voltage VLG comes from a replica of one whole branch of the core (28 tail
 fingers, 16 pair fingers, 8 quad fingers on each LO phase, four load units and the load resistor),

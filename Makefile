@@ -27,11 +27,14 @@ $(LOGIC): logic/arclo_cal_cosim.v logic/arclo_cal.sv
 
 gmid: build/gmid/nfet_01v8_tt.csv
 
-# the drawn core and its picture
-layout: build/layout/arclo_core.gds
+# the drawn core and replica and their pictures (the replica draws with the core's helpers)
+layout: build/layout/arclo_core.gds build/layout/arclo_replica.gds
 
 build/layout/arclo_core.gds: layout/arclo_core.py layout/arclo_core_picture.py
 	$(PYTHON) layout/arclo_core.py build/layout/arclo_core.gds doc/arclo_core.png
+
+build/layout/arclo_replica.gds: layout/arclo_replica.py layout/arclo_core.py layout/arclo_core_picture.py
+	$(PYTHON) layout/arclo_replica.py build/layout/arclo_replica.gds doc/arclo_replica.png
 
 build/gmid/nfet_01v8_tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid

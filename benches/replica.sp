@@ -21,18 +21,22 @@ RD0 d0_s d0 50
 REN en_s en 50
 RCK ck_s ck 50
 
-Xbias vdd 0 iref vbn vbp vg arclo_bias
+* rails between the blocks, as in the top level
+.include ../top/arclo_rails.spice
+Xrails vdd 0 vdd_core vss_core vdd_replica vss_replica vdd_bias vss_bias vdd_dac vss_dac vdd_comp
++ vss_comp arclo_rails
+Xbias vdd_bias vss_bias iref vbn vbp vg arclo_bias
 Xrfin rfp rfn rfgp rfgn vg 0 arclo_rfin
-Xcore vdd 0 rfgp rfgn lop lon ifp ifn vbn vlg arclo_core
-Xreplica vdd 0 vbn vg lop lon vbp vlg ampo arclo_replica
+Xcore vdd_core vss_core rfgp rfgn lop lon ifp ifn vbn vlg arclo_core
+Xreplica vdd_replica vss_replica vbn vg lop lon vbp vlg ampo arclo_replica
 * break the loop for AC only, by a voltage and then a current injection
 * The gates on VLG are no high impedance beside the amplifier's output, so the post combines
 * both return ratios (double injection) rather than trusting -v(ampo)/v(vlg).
 VINJ vlg ampo DC 0 AC 1
 IINJ 0 vlg DC 0 AC 0
 CWLG vlg 0 15f
-Xdac vdd 0 vbp ifp ifn d5 d0 d0 d0 d0 d0 arclo_trimdac
-Xcomp vdd 0 ifp ifn ck en cmp arclo_comp
+Xdac vdd_dac vss_dac vbp ifp ifn d5 d0 d0 d0 d0 d0 arclo_trimdac
+Xcomp vdd_comp vss_comp ifp ifn ck en cmp arclo_comp
 CCMP cmp 0 5f
 CWIP ifp 0 20f
 CWIN ifn 0 20f

@@ -32,18 +32,22 @@ XBL4 rnode VLG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 nf=1 ad=4.35 as=4.35
 XBR VDD rnode VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ the core's load resistor
 
 * DAC common-mode share
-* 30 units of 0.6/11.4 um, each about 5% above the DAC's own unit: the 31.5 units that the DAC
-* puts on each IF side
-XU1 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
-XU2 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
-XU3 rnode VBP VDD arclo_replica_units10 $ ten DAC-share units
+* The DAC puts 31.5 of its units on each IF side. The share is built from the DAC's own unit
+* (1.05/20 um), so it carries the DAC's current at every corner: at 0.6/11.4 um the units ran 5%
+* under the DAC's at ss_cold and 3 to 5% over at the fast corners.
+XU1 rnode VBP VDD arclo_replica_units10 $ ten DAC units
+XU2 rnode VBP VDD arclo_replica_units10 $ ten DAC units
+XU3 rnode VBP VDD arclo_replica_units10 $ ten DAC units
+XU4 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the 31st DAC unit
+XUH1 rnode VBP uhalf VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ half a unit: two DAC units in series, as one of twice the length
+XUH2 uhalf VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the upper unit of the half
 
 * level shift
 * The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.070 to
 * 1.075 V on average over mismatch in CI). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
 * return it to the replica node, so the replica sees no net current whatever the unit current is.
-* These units keep the old 0.6/11.4 um: at the DAC's 1.05/20 um their gate load on VBP took
-* start-up to 973 ns at ss_cold. At the same VBP they carry about 5% more than a DAC unit.
+* These units keep 0.6/11.4 um: at the DAC's 1.05/20 um their gate load on VBP took start-up to
+* 973 ns at ss_cold. Their currents cancel at the replica node whatever their size.
 XR1 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
 XR2 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
 XR3 rnode VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ DAC unit returning the shift current
@@ -98,10 +102,6 @@ XA6 AMPO VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=3 nf=8 ad=10.44 as=11.75 pd=
 XCC AMPO cz sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ 5.8 pF: phase margin 63.5 deg or more over corners, crossings, the LO crossing and IREF 45 to 55 uA
 XRZ cz a2 VSS sky130_fd_pr__res_high_po w=0.35 l=3 $ 2.8 k nulling resistor, 1/gm of XA5 at ss_cold: more left a zero that lifted the crossing to 50 MHz there
 
-* estimated wire loads
-CWR rnode VSS 20f
-CWA a2 VSS 5f
-CWO AMPO VSS 5f
 .ends arclo_replica
 
 * Every finger is its own instance, as in the core.
@@ -130,16 +130,16 @@ X3 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.
 X4 D G S VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.435 as=0.544 pd=3.29 ps=4.11 $ as X1
 .ends arclo_replica_quad4
 
-* ten DAC-share units
+* ten DAC units
 .subckt arclo_replica_units10 D G VDD
-X1 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 5% above a DAC unit at the same VBP
-X2 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X3 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X4 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X5 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X6 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X7 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X8 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X9 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
-X10 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=11.4 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as X1
+X1 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the DAC's unit source
+X2 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X3 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X4 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X5 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X6 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X7 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X8 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X9 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
+X10 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ as X1
 .ends arclo_replica_units10

@@ -550,11 +550,21 @@ Figures quoted here come from the runs named beside them.
        would add about 50 CPU-seconds to each of its 48 runs; the model bench
        takes them with the LO running. The CI time is in the README.
      - .ci/run's wall and user time; faults in signoff run
-   * - R6-7
-     - minor
-     - A systematic pre-trim offset of 1.73 mV on the extracted core.
-     - Open: taken up when the next blocks are drawn.
-     - cal bench, nominal, schematic beside extracted
+   * - R6-7, R8-7
+     - minor, moderate
+     - A systematic pre-trim offset on the extracted core (1.82 mV at tt,
+       nominal devices, against 0.03 mV on the schematic); one drawn
+       capacitor, LON to RFGP 0.52 fF, had no mirror, and the LOP comb bar
+       ended one finger short of LON's, so LOP reached dp more than dn.
+     - VSS guard lines 0.3 um from each comb of the pair, and each shorter
+       comb bar (LOP, RFGN) widened to its partner's span; the dp/dn and
+       IF trunks span the same rows (doc/failures/core_lo_coupling.rst).
+       LO to either gate is now 0 fF in the extraction; the pre-trim offset
+       is -0.06 mV extracted against 0.03 mV on the schematic (signoff sim
+       signoff/arclo.toml cal --corner tt --samples 0, with and without
+       --schematic). The two-tone IIP2 was not rerun.
+     - cal bench, nominal, schematic beside extracted; the coupling list
+       from signoff run signoff/arclo_core.toml's netlist
    * - R6-6 (replica)
      - minor
      - The replica loop's phase margin was taken only with the quad held,
@@ -592,6 +602,107 @@ Figures quoted here come from the runs named beside them.
        common mode is designed for, not the 10 mV the reading proposed: the
        design reaches 10.5 mV at ss_cold in CI's draw.
      - row replica_copy_error_sigma
+   * - R8-1
+     - moderate
+     - The replica's DAC share was 30 units of 0.6/11.4 um, said to carry
+       about 5% more than the DAC's 1.05/20 um unit; at the same VBP they
+       carried 0.946 of it at ss_cold and 1.026 to 1.047 at the fast
+       corners, so the replica node was 0.45 uA short at ss_cold: nearly
+       all of the nominal copy error (5.1 mV at ss_cold, 2.8 mV at tt).
+     - The share is built from the DAC's own unit: 31 units and half a unit
+       of two units in series (cells/arclo_replica.spice). Nominal copy error
+       on the schematic -0.11 to -0.24 mV at the four corners with the rail
+       include, +0.22 to +0.24 mV without it (signoff sim signoff/arclo.toml
+       replica_op --samples 0 --schematic, --at rails=0 for the second), and
+       -0.01 to -0.20 mV at the six crossings (signoff sim
+       crossings/arclo_crossings.toml replica --schematic). VBP carries about
+       490 um^2 more gate: start-up settles in 781 ns at ss_cold (628 ns on
+       the extracted core before) and 825 ns at sf_typical (620 ns before),
+       against 1000 ns.
+     - row replica_copy_error; replica_op and startup at the four corners;
+       crossings replica and startup
+   * - R7-4, R9-2
+     - serious
+     - The replica copies the core open loop, so a rail offset between them
+       moves the IF common mode (1 mV between the tail sources is about
+       19 mV), and ideal nets between blocks hid it; only the hard block's
+       top file would have had rail resistances, while every replica row
+       comes from benches/replica.sp.
+     - One include, top/arclo_rails.spice, puts each block's VDD and VSS on
+       a strap of its own from one star point at the core's supply points,
+       with the resistance planned for the top level (met4; 0.094 ohm for
+       the replica, 0.19 ohm for the bias and the DAC, 0.47 ohm for the
+       comparator). top/arclo.spice, top/arclo_analog.spice,
+       top/arclo_cshort.spice and benches/replica.sp all use it; rails=0
+       takes the straps out. The replica's strap moves the nominal copy
+       error by about -0.4 mV (figures in R8-1).
+     - rows replica_copy_error, replica_copy_error_sigma, vlg margins and
+       both phase margins, all through benches/replica.sp with the include
+   * - R8-4
+     - minor
+     - The datasheet's LO common-mode range at 3 sigma (0.91 to 1.04 V) used
+       the schematic's sigma.
+     - Quoted from 0.92 V: with the extracted core's 11.7 mV (CI run of
+       c0c857a) the mean - 3 sigma at 0.91 V is about 0.949 V.
+     - doc/datasheet.md, operating ranges
+   * - R8-5
+     - minor
+     - DR-4's evidence was the held pair V_DS; its case is the LO crossing.
+       The core's quad comment said the replica takes two fingers of each.
+     - DR-4 quotes pair_vds_min_v of the transient gain bench (0.164 V at
+       ss_cold); the comment says the replica copies all eight fingers of
+       XQ1 and of XQ2.
+     - gain bench (pair_vds_min_v)
+   * - R9-1
+     - serious
+     - Under a layout fault only nets labelled in the drawn replica's top
+       cell can be probed, and replica_op probes rnode, an inner net.
+     - Every port and rnode, the one inner net a bench probes
+       (xreplica.rnode in benches/replica.sp), are labelled on metal in the
+       top cell of layout/arclo_replica.py. On a copy with the inputs swapped
+       the probe worked and vlg_high_margin_v fell to -0.13 V at the four
+       corners.
+     - faults of signoff/arclo.toml (replica_inputs_swapped) and
+       signoff/arclo_replica.toml
+   * - R7-2
+     - serious
+     - Once the replica is drawn, the whole mixer simulates the netlist
+       extracted from the unpatched layout, so a schematic patch alone
+       changes nothing.
+     - tests/faults/replica_inputs_swapped.patch swaps the amplifier's inputs
+       in the schematic and in layout/arclo_replica.py alike, and
+       signoff/arclo.toml rebuilds the layout as the fault's build (caught by
+       vlg_high_margin). signoff/arclo_replica.toml plants the layout half
+       alone (tests/faults/replica_inputs_swapped_layout.patch), which LVS
+       catches. Both patches take code or device lines as context.
+     - faults of both configurations
+   * - R9-3
+     - serious
+     - Capacitance-only extraction makes the rails inside a drawn block
+       ideal, while the core returned its tails through a 0.29 um met1 ring:
+       by hand 2.6 to 3.9 mV above its VSS label.
+     - The core's tail and load sources reach one met4 sheet a rail through
+       wide met2 bands and stacked cuts, one pin each; the tap rings tie at
+       one point (doc/failures/core_supply_ring.rst). By hand from the drawn
+       widths: core tail sources 0.01 to 0.03 mV above VSS at 340 uA, load
+       sources 0.03 to 0.05 mV below VDD; replica tail sources 8.8 uV at
+       167 uA, load sources 17.5 uV at 97 uA (the working in each script).
+       The two differ by 0.03 mV at most; both are added to the rail
+       include as resistances in series with each block's straps. No rc
+       extraction was run.
+     - top/arclo_rails.spice; layout/arclo_core.py, layout/arclo_replica.py
+   * - R9-4
+     - serious
+     - Nothing checked the placement asked for: LVS passes any placement,
+       and capacitance-only DC figures equal the schematic's.
+     - tests/test_placement.py reads both written GDS files and finds the
+       devices from diffusion crossed by poly: the replica's tail, pair,
+       quad and load fingers have the core's W, L and orientation, and the
+       amplifier's input pair is AABBBBAA with a dummy at each end
+       (centroids within 10 nm). It has a synthetic known-answer case, and
+       fails on AABB, a missing dummy, a wrong width, a rotated copy and a
+       missing file or cell. The DAC and the comparator join it when drawn.
+     - pytest (tests/test_placement.py)
 
 Common mode with mismatch
 -------------------------

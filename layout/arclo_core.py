@@ -30,9 +30,10 @@ LAYER = {
     "poly_res": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "lvtn": (125, 44), "via3": (70, 44), "met4": (71, 20),
 }
 MET1_LABEL = (68, 5)
+MET4_LABEL = (71, 5)
 
 # rules and drawn widths, in nm
 GRID = 5
@@ -45,6 +46,8 @@ STRIP_END = 310          # outer strip: 60 diffusion beyond the licon
 HEAD = 330               # poly around a licon
 ENDCAP = 130
 COMB_OFFSET = 340        # comb bar from the diffusion: endcap and poly spacing
+GUARD_GAP = 300          # npc to npc between a comb and a guard line (npc spacing 270)
+GUARD = HEAD + 40        # a guard line's npc: its poly and 20 each side
 ROW_GAP = 600
 STRAP = 260              # met1 over a source/drain strip
 BAR = 300                # met2 bus over a row
@@ -57,6 +60,9 @@ BLOCK_GAP = 1000
 RES_SPACE = 600
 RES_HEAD = 2080          # poly beyond the resistor body: 2.0 licon slot and 80
 SIDE_TRUNK = 2500        # dp and dn trunks from the centre line
+VIA3 = 200
+WIDE_SPACE = 280         # met2 beside met2 wider than 3 um (m2.3ab)
+STACK_PAD = 600          # met3 under a supply stack
 
 
 def um(value):
@@ -130,6 +136,7 @@ def finger_block(d, name, centre_x, bottom_y, l, w, rows, sides, combs, bars,
     sides: comb side of each finger's gate ("top" or "bottom"); polys run through every row.
     combs: gate net of each comb side. bars: met2 bus nets of each row, top first.
     A dummy's gate, drain and source share the net of the strip beside it, so LVS drops it.
+    Returns the box, the met2 buses and met1 combs by net, and the met1 strip straps by net.
     """
     fingers = len(sides)
     nrows = len(rows)
@@ -238,6 +245,7 @@ def finger_block(d, name, centre_x, bottom_y, l, w, rows, sides, combs, bars,
 
     # source/drain strips: li and met1, one piece over rows that share the net
     strap_x = []
+    straps = {}
     for column, (s0, s1) in enumerate(strip_x):
         if column == 0:
             cx0 = s0 + 60
@@ -259,7 +267,8 @@ def finger_block(d, name, centre_x, bottom_y, l, w, rows, sides, combs, bars,
             span_top = row_y[index][1]
             span_bottom = row_y[last][0]
             d.rect("li", cx0, span_bottom - 20, cx0 + LICON, span_top + 20)
-            d.rect("met1", m0, span_bottom, m0 + STRAP, span_top)
+            strap = d.rect("met1", m0, span_bottom, m0 + STRAP, span_top)
+            straps.setdefault(nets[index][column], []).append(strap)
             index = last + 1
 
     # met2 buses, one a net a row, with a via on each strip of that net
@@ -288,12 +297,22 @@ def finger_block(d, name, centre_x, bottom_y, l, w, rows, sides, combs, bars,
     bbox = (x0 - 180, low, x0 + width + 180, high)
     print(f"  {name}: {fingers} fingers x {nrows} row(s), l {l} nm, w {w} nm, "
           f"{width / 1000:.2f} x {(bbox[3] - bbox[1]) / 1000:.2f} um")
-    return {"bbox": bbox, "buses": buses, "combs": comb_met1}
+    return {"bbox": bbox, "buses": buses, "combs": comb_met1, "straps": straps}
 
 
 def below(sides_used):
     """A finger block's box below its lowest diffusion edge."""
     return COMB_OFFSET + HEAD + 20 if "bottom" in sides_used else 180
+
+
+def comb_span(d, comb, x0, x1):
+    """Widen a finger block's comb bar, given by its met1 box, to x0..x1 on poly, li and met1
+    (no more contacts), so that it faces the same strips as the block's other comb."""
+    c0, c1 = comb[1] + 30, comb[3] - 30       # the contact row, as finger_block draws it
+    b0 = c0 - 80
+    d.rect("poly", x0, b0, x1, b0 + HEAD)
+    d.rect("li", x0, c0, x1, c1)
+    return d.rect("met1", x0, comb[1], x1, comb[3])
 
 
 # rings
@@ -371,6 +390,100 @@ def trunk(d, x, y0, y1, buses):
         d.via2(x, centre_y)
 
 
+# supplies: wide straps from the branch sources to one point on each rail
+
+def label_on(d, text, box, layer):
+    """A label at the centre of box on the given label layer (a pin on met4)."""
+    x0, y0, x1, y1 = box
+    x, y = down((x0 + x1) // 2), down((y0 + y1) // 2)
+    d.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+
+def supply_bands(d, x0, x1, y0, y1, buses):
+    """met2 over x0..x1 from y0 to y1, in bands WIDE_SPACE clear of each bus that crosses it."""
+    crossing = sorted((b[1], b[3]) for b in buses
+                      if b[0] < x1 and b[2] > x0 and b[1] < y1 + WIDE_SPACE and b[3] > y0 - WIDE_SPACE)
+    bands, y = [], y0
+    for b0, b1 in crossing:
+        if b0 - WIDE_SPACE - y >= 600:
+            bands.append(d.rect("met2", x0, y, x1, b0 - WIDE_SPACE))
+        y = max(y, b1 + WIDE_SPACE)
+    if y1 - y >= 600:
+        bands.append(d.rect("met2", x0, y, x1, y1))
+    return bands
+
+
+def supply_stacks(d, straps, bands, keep_out):
+    """Cuts from each met1 strap through each met2 band it crosses up to met4.
+
+    At each crossing: a column of vias on the strap, a met3 pad STACK_PAD wide over it, and
+    columns of via2 and via3 on the pad. keep_out: met3 boxes (trunks) that a pad must clear by
+    300 nm. Returns the cut counts of each crossing, (vias, via2s, via3s), in drawing order.
+    """
+    counts = []
+    for sx0, sy0, sx1, sy1 in straps:
+        x = (sx0 + sx1) // 2
+        found = len(counts)
+        for bx0, by0, bx1, by1 in bands:
+            y0, y1 = max(sy0, by0) + 85, min(sy1, by1) - 85
+            if y1 - y0 < 600 or sx0 < bx0 or sx1 > bx1:
+                continue
+            pad = (x - STACK_PAD // 2, y0, x + STACK_PAD // 2, y1)
+            for k in keep_out:
+                gap = max(k[0] - pad[2], pad[0] - k[2], k[1] - pad[3], pad[1] - k[3])
+                if gap < 300:
+                    raise ValueError(f"supply pad {pad} is {gap} nm from met3 {k}")
+            before = len(d.cell.polygons)
+            d.cuts("via", (x - VIA // 2, y0, x + VIA // 2, y1), VIA, 170)
+            vias = len(d.cell.polygons) - before
+            d.rect("met3", *pad)
+            before = len(d.cell.polygons)
+            d.cuts("via2", (x - VIA2 // 2, y0 + 100, x + VIA2 // 2, y1 - 100), VIA2, 200)
+            via2s = len(d.cell.polygons) - before
+            d.cuts("via3", (x - VIA3 // 2, y0 + 100, x + VIA3 // 2, y1 - 100), VIA3, 200)
+            counts.append((vias, via2s, len(d.cell.polygons) - before - via2s))
+        if len(counts) == found:
+            raise ValueError(f"strap {sx0},{sy0} {sx1},{sy1} crosses no supply band")
+    return counts
+
+
+def plate_stack(d, box):
+    """A met1 box joined to met4 over its whole area: vias, met2, via2s, met3, via3s."""
+    x0, y0, x1, y1 = box
+    d.cuts("via", (x0 + 85, y0 + 85, x1 - 85, y1 - 85), VIA, 170)
+    d.rect("met2", x0, y0, x1, y1)
+    d.cuts("via2", (x0 + 100, y0 + 100, x1 - 100, y1 - 100), VIA2, 200)
+    d.rect("met3", x0, y0, x1, y1)
+    d.cuts("via3", (x0 + 100, y0 + 100, x1 - 100, y1 - 100), VIA3, 200)
+
+
+def guard_line(d, x0, x1, y, ring_box):
+    """A VSS poly line from x0 to x1 with its npc from y up, contacted along its length through
+    li and met1 like a comb bar, its li and met1 run out to the sides of the tap ring ring_box.
+    Between two comb bars a tap strip left them 0.07 fF of poly side coupling in the extraction;
+    this line, a poly edge facing each, leaves none. Returns its box (npc)."""
+    b0, b1 = y + 20, y + 20 + HEAD
+    d.rect("poly", x0, b0, x1, b1)
+    contact = (b0 + 80, b0 + 80 + LICON)
+    d.cuts("licon", (x0 + 80, contact[0], x1 - 80, contact[1]), LICON, LICON_SPACE)
+    d.rect("li", ring_box[0], contact[0], ring_box[2], contact[1])
+    d.cuts("mcon", (x0 + 60, contact[0], x1 - 60, contact[1]), MCON, MCON_SPACE)
+    d.rect("met1", ring_box[0], contact[0] - 30, ring_box[2], contact[1] + 30)
+    return d.rect("npc", x0 - 100, y, x1 + 100, b1 + 20)
+
+
+def ring_tie(d, x, side):
+    """One stack from a tap ring's horizontal met1 side at x up to met4. The ring carries no
+    branch current, so one tie sets its potential; returns the met3 pad."""
+    y = (side[1] + side[3]) // 2
+    d.rect("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    d.rect("met2", x - 250, y - 250, x + 250, y + 250)
+    d.via2(x, y)
+    pad = d.rect("met3", x - 250, y - 250, x + 250, y + 250)
+    d.rect("via3", x - VIA3 // 2, y - VIA3 // 2, x + VIA3 // 2, y + VIA3 // 2)
+    return pad
+
+
 # resistors
 
 def resistor_array(d, centre_x, bottom_y, w, segment, vdd):
@@ -441,6 +554,18 @@ def resistor_array(d, centre_x, bottom_y, w, segment, vdd):
     print(f"  resistors: {RES_SEGMENTS} segment(s) of {segment / 1000:.3f} um a side, "
           f"{(box[2] - box[0]) / 1000:.2f} x {(box[3] - box[1]) / 1000:.2f} um")
     return {"bbox": box, "IFP": heads[(rp[-1], "bottom")], "IFN": heads[(rn[-1], "bottom")]}
+
+
+def resistor_vdd_bar(centre_x, bottom_y, w, segment):
+    """The met1 box over the top heads of resistor_array's strips, which are the VDD ends when
+    RES_SEGMENTS is odd; passed to resistor_array as its vdd box, it joins them in one bar."""
+    if RES_SEGMENTS % 2 == 0:
+        raise ValueError("RES_SEGMENTS must be odd: the VDD ends are then the top heads")
+    count = 2 * RES_SEGMENTS + 2
+    x0 = down(centre_x - (count * w + (count - 1) * RES_SPACE) // 2)
+    x1 = x0 + count * (w + RES_SPACE) - RES_SPACE
+    top = bottom_y + segment + 2 * RES_HEAD
+    return (x0 - 1500, top - RES_HEAD - 55, x1 + 1500, top - 30)
 
 
 # patterns
@@ -516,6 +641,38 @@ def load_pattern():
 
 # the core
 
+# Supply drops, by hand from the drawn widths, at tt: tail current 340 uA (6 uA a finger), load
+# PMOS 97 uA a side (24 uA a finger), load resistors 72 uA a side (doc/operating.txt, pmos_ua and
+# pair_ua). Sheet resistances typical (kit's Magic tech file): li 12.8 ohm/sq, met1 and met2
+# 0.125, met3 and met4 0.047; cuts: via 4.5 ohm, via2 and via3 3.41 ohm. A strip's own licon and
+# mcon cuts are part of its finger and left out (the replica's fingers have the same).
+#
+# Before (tails' met2 buses, 0.3 um, one via on each strip, to the 0.29 um met1 of the p+ ring
+# sides, VSS labelled mid bottom side; loads the same to the n+ ring, VDD labelled mid top side):
+#   tail sources above VSS: bottom side 168 uA x 0.427 ohm/um (met1 and li) x 27.8 um = 1.99 mV,
+#   ring side up to the row's bus 0.27 to 1.37 mV, the bus's end via 42 uA x 4.5 = 0.19 mV, the
+#   bus 0.08 to 0.28 mV, a strip's via 0.03 to 0.05 mV: 2.6 to 3.9 mV (0.6 to 1.9 mV from the
+#   ring's lower corners), 3.4 mV current-weighted.
+#   load sources below VDD: top side 0.61 mV to the corners, ring side 0.35 and 0.68 mV to the
+#   two rows, end via 49 uA x 4.5 = 0.22 mV, bus 0.09 to 0.16 mV, a strip's via 0.11 to 0.22 mV:
+#   1.4 to 1.9 mV. Resistor VDD ends: 0.34 mV along the top side and 6.3 ohm of 1 um met1 strap,
+#   0.45 mV: 0.81 mV.
+# After (every tail source strap and load source strap through met2 bands and stacked cuts to one
+# met4 sheet; one VSS point, one VDD point; the rings carry no branch current):
+#   tail sources above VSS: a stack of 12 vias, 9 via2 and 9 via3 carries 6 uA (27, 21 and 21
+#   carry 12 uA): 7 uV; the sheet 55.95 um wide, 340 uA x 0.047 x 40 um / (2 x 56 um) = 6 uV
+#   down, and (0.047 / pi) x ln(28 um / 2 um) x 340 uA = 13 uV into a 4 um landing at the
+#   point: 0.01 to 0.03 mV.
+#   load sources below VDD: a stack of 10 vias, 7 via2 and 7 via3 carries 12 uA (20, 16 and 16
+#   carry 22 uA; 22, 17 and 17 carry 29 uA): 18 uV at most; the sheet 22.65 um wide carries
+#   195 uA over 51.6 um from the loads to the point, 21 uV, and 6 uV across the loads:
+#   0.03 to 0.05 mV. Resistor VDD ends: the cuts over one head alone (24 vias, 15 via2,
+#   15 via3) at 72 uA give 46 uV, an upper bound (the whole bar's 192, 130 and 130 cuts
+#   share it): 0.05 mV at most.
+# A block drawn the same way whose drops are also 0 to 0.05 mV differs from these by 0.05 mV at
+# most.
+
+
 def draw(path):
     d = Drawing("arclo_core")
     print("arclo_core: drawing")
@@ -525,55 +682,69 @@ def draw(path):
     load_rows, load_sides = load_pattern()
 
     # stack from the bottom: tails, pair, quad inside the p+ ring; loads in the n-well; resistors
-    # tails in two blocks, each with a tap strip above it: no diffusion 15 um from a tap (LU.2)
+    # tails in two blocks, each with a tap strip above it: no diffusion 15 um from a tap (LU.2);
+    # one src bus a row, the rest of each row's met2 is the VSS strap (below)
     half = TAIL_ROWS // 2
     tail_blocks, strips = [], []
     y = below({"bottom"})
     for part in range(2):
         block = finger_block(d, f"tails {part + 1}", 0, y, um(TAIL_L), um(TAIL_FINGER_W),
                              tail_rows[part * half:(part + 1) * half], tail_sides, {"bottom": "VBN"},
-                             [["src", "VSS"]] * half, lvt=False, pmos=False, dummy_side="bottom")
+                             [["src"]] * half, lvt=False, pmos=False, dummy_side="bottom")
         tail_blocks.append(block)
         strip_y = block["bbox"][3] + RING_CLEAR
         strips.append(strip_y)
         y = strip_y + TAP + RING_CLEAR + below({"bottom"})
-    y = strips[-1] + TAP + RING_CLEAR + below({"top", "bottom"})
+    # the pair between two VSS guard lines at equal distance from its combs: the upper one
+    # shields the pair's top comb (RFGP) from the quad's bottom comb (LON), which without it
+    # reached RFGP alone (0.52 fF) so that LO on one gate mixed down to an IF offset; the lower
+    # one gives the bottom comb (RFGN) the same neighbour and shields it from the tails' gates
+    guards = [strips[-1] + TAP + GUARD_GAP]
+    y = guards[0] + GUARD + GUARD_GAP + below({"top", "bottom"})
     pair = finger_block(d, "pair", 0, y, um(PAIR_L), um(PAIR_FINGER_W), [pair_strips], pair_sides,
                         {"top": "RFGP", "bottom": "RFGN"}, [["dp", "src", "dn"]],
                         lvt=True, pmos=False, dummy_side="top")
-    y = pair["bbox"][3] + BLOCK_GAP + below({"top", "bottom"})
+    guards.append(pair["bbox"][3] + GUARD_GAP)
+    y = guards[1] + GUARD + GUARD_GAP + below({"top", "bottom"})
     quad = finger_block(d, "quad", 0, y, um(QUAD_L), um(QUAD_FINGER_W), quad_rows, quad_sides,
                         {"top": "LOP", "bottom": "LON"},
                         [["IFP", "IFN", "dp", "dn"], ["dp", "dn", "IFP", "IFN"]],
                         lvt=True, pmos=False, dummy_side="top")
+    # each comb bar of the quad and of the pair spans the same strips as its partner: the LOP bar
+    # ends one finger short of the LON bar on each side, and so faced the dp straps fully and
+    # two of the dn straps only at its ends (LOP to dp 0.54 fF, to dn 0.48 fF); LO reaching dp
+    # and dn unequally mixes down to an IF offset
+    for block, short, full in ((quad, "top", "bottom"), (pair, "bottom", "top")):
+        block["combs"][short] = comb_span(d, block["combs"][short], block["combs"][full][0],
+                                          block["combs"][full][2])
     inner = [b["bbox"] for b in tail_blocks + [pair, quad]]
     p_box = (min(b[0] for b in inner) - RING_CLEAR - TAP, min(b[1] for b in inner) - RING_CLEAR - TAP,
              max(b[2] for b in inner) + RING_CLEAR + TAP, max(b[3] for b in inner) + RING_CLEAR + TAP)
     p_ring = ring(d, p_box, "p")
     for strip_y in strips:
         tap_strip(d, p_box[0], p_box[2], strip_y)
-    print(f"  p+ ring around the NMOS devices and {len(strips)} tap strips across the tails, tied to VSS")
+    for guard_y in guards:
+        guard_line(d, p_box[0] + TAP + 300, p_box[2] - TAP - 300, guard_y, p_box)
+    print(f"  p+ ring around the NMOS devices, {len(strips)} tap strips across the tails, "
+          f"VSS guard lines below and above the pair")
 
-    # loads in the n-well ring, 1 um of substrate between the well and the p+ ring
+    # loads in the n-well ring, 1 um of substrate between the well and the p+ ring; the IF buses
+    # only, the rest of each row's met2 is the VDD strap (below)
     n_bottom = p_box[3] + BLOCK_GAP + 180
     load_y = n_bottom + TAP + RING_CLEAR + below({"bottom"})
     loads = finger_block(d, "loads", 0, load_y, um(LOAD_L), um(LOAD_W), load_rows, load_sides,
-                         {"bottom": "VLG"}, [["IFP", "VDD", "IFN"], ["IFN", "VDD", "IFP"]],
+                         {"bottom": "VLG"}, [["IFP", "IFN"], ["IFN", "IFP"]],
                          lvt=True, pmos=True, dummy_side="bottom")
     lb = loads["bbox"]
     n_box = (lb[0] - RING_CLEAR - TAP, n_bottom, lb[2] + RING_CLEAR + TAP, lb[3] + RING_CLEAR + TAP)
     n_ring = ring(d, n_box, "n")
-    print("  n-well with n+ ring around the loads, tied to VDD")
+    print("  n-well with n+ ring around the loads")
 
-    # resistors above the n-well
+    # resistors above the n-well, their VDD ends (top heads) joined in one met1 bar
     segment = um(RES_L / RES_SEGMENTS)
-    resistors = resistor_array(d, 0, n_box[3] + 180 + BLOCK_GAP + 200, um(RES_W), segment,
-                               n_ring["top"])
-
-    # supplies: tail sources to the p+ ring, load sources to the n+ ring
-    for bus in [b for block in tail_blocks for b in block["buses"]["VSS"]]:
-        bus_to_ring(d, bus, p_ring["left"])
-        bus_to_ring(d, bus, p_ring["right"])
+    res_y = n_box[3] + 180 + BLOCK_GAP + 200
+    vdd_bar = resistor_vdd_bar(0, res_y, um(RES_W), segment)
+    resistors = resistor_array(d, 0, res_y, um(RES_W), segment, vdd_bar)
 
     # the two tail combs joined on met3 beside the src trunk
     pads = []
@@ -584,33 +755,63 @@ def draw(path):
         d.via(-SIDE_TRUNK, centre_y)
         pads.append(d.rect("met2", -SIDE_TRUNK - 160, centre_y - 160, -SIDE_TRUNK + 160, centre_y + 160))
     trunk(d, -SIDE_TRUNK, pads[0][1] + 60, pads[-1][3] - 60, pads)
-    for bus in loads["buses"]["VDD"]:
-        bus_to_ring(d, bus, n_ring["left"])
-        bus_to_ring(d, bus, n_ring["right"])
+    vbn_trunk = (-SIDE_TRUNK - TRUNK // 2, pads[0][1] - 40, -SIDE_TRUNK + TRUNK // 2, pads[-1][3] + 40)
 
     # trunks, mirrored about the centre line: IF from the resistor ends through the loads to
-    # the quad's lower row, dp and dn from the quad to the pair, src from the pair to the tails
+    # the quad's lower row, dp and dn from the quad to the pair, src from the pair to the tails.
+    # Each pair of trunks spans the same rows, so IFP and IFN, dp and dn see the same wiring.
+    if_trunks = []
+    if_low = min(b[1] for net in ("IFP", "IFN") for b in quad["buses"][net])
     for net in ("IFP", "IFN"):
         head = resistors[net]
         x = down((head[0] + head[2]) // 2)
         pad = d.rect("met2", x - 320, head[1] + 100, x + 320, head[1] + 900)
         d.via(x - 160, head[1] + 300)
         d.via(x + 160, head[1] + 300)
-        low = min(b[1] for b in quad["buses"][net])
-        trunk(d, x, low, pad[3], quad["buses"][net] + loads["buses"][net] + [pad])
+        trunk(d, x, if_low, pad[3], quad["buses"][net] + loads["buses"][net] + [pad])
+        if_trunks.append((x - TRUNK // 2, if_low - 100, x + TRUNK // 2, pad[3] + 100))
         d.label(net, head)
+    d_high = max(b[3] for net in ("dp", "dn") for b in quad["buses"][net])
+    d_low = min(b[1] for net in ("dp", "dn") for b in pair["buses"][net])
     for net, x in (("dp", -SIDE_TRUNK), ("dn", SIDE_TRUNK)):
-        high = max(b[3] for b in quad["buses"][net])
-        low = min(b[1] for b in pair["buses"][net])
-        trunk(d, x, low, high, quad["buses"][net] + pair["buses"][net])
+        trunk(d, x, d_low, d_high, quad["buses"][net] + pair["buses"][net])
     tail_src = [b for block in tail_blocks for b in block["buses"]["src"]]
     low = min(b[1] for b in tail_src)
     high = max(b[3] for b in pair["buses"]["src"])
     trunk(d, 0, low, high, tail_src + pair["buses"]["src"])
+    src_trunk = (-TRUNK // 2, low - 100, TRUNK // 2, high + 100)
+
+    # VSS: the tail sources' straps, through met2 bands and stacks on every VSS strip, to one
+    # met4 sheet over the tails, which meets the VSS pin at the middle of its lower edge; the
+    # p+ ring and tap strips reach it through one tie there and carry no tail current
+    stacks = {}
+    for block in tail_blocks:
+        vss = block["straps"]["VSS"]
+        bands = supply_bands(d, min(s[0] for s in vss) - 200, max(s[2] for s in vss) + 200,
+                             min(s[1] for s in vss), max(s[3] for s in vss),
+                             [b for buses in block["buses"].values() for b in buses] + pads)
+        stacks.setdefault("VSS", []).extend(supply_stacks(d, vss, bands, [src_trunk, vbn_trunk]))
+    vss_point = ring_tie(d, 0, p_ring["bottom"])
+    vss_sheet = d.rect("met4", p_box[0], p_box[1], p_box[2], strips[-1] + TAP)
+    label_on(d, "VSS", vss_point, MET4_LABEL)
+
+    # VDD: the load sources' straps the same way to one met4 sheet over the loads and the
+    # resistors, which meets the VDD pin over the resistors' VDD bar; the n+ ring ties to it once
+    vdd = loads["straps"]["VDD"]
+    bands = supply_bands(d, min(s[0] for s in vdd) - 200, max(s[2] for s in vdd) + 200,
+                         min(s[1] for s in vdd), max(s[3] for s in vdd),
+                         [b for buses in loads["buses"].values() for b in buses])
+    stacks["VDD"] = supply_stacks(d, vdd, bands, if_trunks)
+    ring_tie(d, 0, n_ring["top"])
+    plate_stack(d, vdd_bar)
+    vdd_sheet = d.rect("met4", n_box[0], n_box[1], n_box[2], vdd_bar[3])
+    label_on(d, "VDD", vdd_bar, MET4_LABEL)
+    for net, sheet in (("VSS", vss_sheet), ("VDD", vdd_sheet)):
+        cuts = stacks[net]
+        print(f"  {net}: {len(cuts)} stacks, {min(c[0] for c in cuts)} to {max(c[0] for c in cuts)} vias each, "
+              f"met4 sheet {(sheet[2] - sheet[0]) / 1000:.2f} x {(sheet[3] - sheet[1]) / 1000:.2f} um")
 
     # ports
-    d.label("VSS", p_ring["bottom"])
-    d.label("VDD", n_ring["top"])
     d.label("VBN", tail_blocks[0]["combs"]["bottom"])
     d.label("RFGP", pair["combs"]["top"])
     d.label("RFGN", pair["combs"]["bottom"])

@@ -8,7 +8,8 @@ import klayout.lay as lay
 
 CAPTION = ["arclo_core: drawn by layout/arclo_core.py", "picture: layout/arclo_core_picture.py"]
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20),
-         (68, 44), (69, 44)}
+         (68, 44), (69, 44), (71, 20)}
+OUTLINED = {(71, 20)}    # the met4 supply sheets, drawn as outlines over the devices
 
 
 def main(argv):
@@ -39,13 +40,17 @@ def main(argv):
     view.cellview(index).layout().assign(layout)
     view.cellview(index).set_cell_name(top.name)
 
-    # the kit's layer colours; wells, diffusion, poly, li and metals shown, implants hidden
+    # the kit's layer colours; wells, diffusion, poly, li and metals shown, implants hidden,
+    # met4 as outlines
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.add_missing_layers()
     iterator = view.begin_layers()
     while not iterator.at_end():
         node = iterator.current()
         node.visible = (node.source_layer, node.source_datatype) in SHOWN or node.source_layer == 235
+        if (node.source_layer, node.source_datatype) in OUTLINED:
+            node.dither_pattern = 1
+            node.width = 2
         if node.source_layer == 235:
             node.dither_pattern = 0
             node.fill_color = node.frame_color = 0x202020

@@ -24,10 +24,18 @@ comparator.
  CLK RST_N LOAD CODE_IN -> arclo_cal (SAR, one bit every two cycles) -> CODE[5:0], DONE
 ```
 
-The mixer core (arclo_core: tails, pair, quad and loads) is drawn
-(layout/arclo_core.py, picture in doc/arclo_core.png) and passes DRC, LVS and
-extraction; every bench that includes the core simulates its extracted
-netlist. The other blocks are simulated from their schematics.
+The mixer core (arclo_core: tails, pair, quad and loads) and the replica
+(arclo_replica) are drawn (layout/arclo_core.py and layout/arclo_replica.py,
+short gdstk scripts; pictures in doc/arclo_core.png and doc/arclo_replica.png).
+Each passes DRC, LVS and extraction in its own configuration
+(signoff/arclo_core.toml, signoff/arclo_replica.toml), and every bench that
+includes either simulates its extracted netlist ("extracted" below). The other
+blocks are simulated from their schematics. Until the hard block's top level
+is drawn, each block's VDD and VSS reach one star point at the core's supply
+pins through the strap planned for it, with the drops inside the drawn blocks
+taken by hand (top/arclo_rails.spice); the replica copies the core open loop,
+so a rail offset between them would move the IF common mode about 19 mV a
+millivolt.
 
 The loads are saturated LVT PMOS devices in parallel with res_high_po, not
 the triode PMOS loads that the specification names. A triode PMOS cannot hold
@@ -47,7 +55,7 @@ sigma over mismatch is 4.8 to 7.3 mV (CI run of ff34248; 8.3 to 11.7 mV on
 another draw, the CI run of c0c857a), and `make mismatch` (doc/cm_mismatch.txt)
 gives each device group's part of it.
 
-![arclo_core layout](doc/arclo_core.png)
+![arclo_core layout](doc/arclo_core.png) ![arclo_replica layout](doc/arclo_replica.png)
 
 ## Results
 

@@ -160,7 +160,13 @@ fingers, 16 pair fingers, 8 quad fingers on each LO phase, four load units and t
 whose node a two-stage amplifier holds about 65 mV above the LO's common mode. The replica copies
 the core open loop, so its own mismatch moves the IF common mode; the tail fingers (9/3 um) and the
 load units are sized for it. `make mismatch` (doc/cm_mismatch.txt) gives each device group's part
-of the common mode's sigma.
+of the common mode's sigma. The replica also carries the DAC's common-mode share: 31.5 of the DAC's
+own 1.05/20 um units (31, and two in series for the half), so its node takes the current that the
+DAC puts on each IF side at every corner. The replica is drawn (layout/arclo_replica.py) with its
+tail, pair, quad and load fingers as the core's, the amplifier's input pair in common centroid
+(AABBBBAA) and its tail and load sources on wide straps to one supply point each; each block's
+supplies reach one star point at the core's pins through an estimated strap
+(top/arclo_rails.spice) until the top level is drawn.
 
 ## Trim DAC
 

@@ -135,3 +135,54 @@ def test_crossing_configuration_holds_no_locked_corner():
     assert "include" not in config
     assert [corner["name"] for corner in config["corner"]] == [
         "ss_hot_low_supply", "ff_hot_low_supply", "ss_cold_res_low", "ff_hot_res_high", "sf_typical", "fs_typical"]
+
+
+# lines that signoff sim cut short
+
+CUT_TRIM = ("trim ss_hot_low_supply vdd=1.62: span_levels=1, held_step_code_1=32, "
+            "lsb_mv=1.1808 and 9 more\n")
+
+
+def post_folder(tmp_path, text, runs=("ss_hot_low_supply_vdd_1.62",)):
+    folder = tmp_path / "spec" / "trim"
+    for name in runs:
+        (folder / name).mkdir(parents=True)
+        (folder / name / "post.log").write_text(text)
+    return folder
+
+
+def test_cut_line_is_completed_from_the_post(tmp_path):
+    folder = post_folder(tmp_path, "lsb_mv = 1.18082\nrange_mv = 37.0773\nspan_ratio = 0.816206\n")
+    figures, failure = crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0, folder)
+    assert failure == ""
+    assert values(figures) == {"span_levels": "1", "held_step_code_1": "32", "lsb_mv": "1.1808",
+                               "range_mv": "37.0773", "span_ratio": "0.816206"}
+    assert {figure.condition for figure in figures} == {"vdd=1.62"}
+
+
+def test_uncut_line_stays_as_printed():
+    assert crossings.cut_line("a=1, b=2..3") == ("a=1, b=2..3", False)
+    assert crossings.cut_line("a=1, b=2 and 4 more") == ("a=1, b=2", True)
+
+
+def test_cut_line_without_run_folder_fails():
+    with pytest.raises(CrossingError, match="cut short"):
+        crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0)
+
+
+def test_cut_line_with_garbled_post_fails(tmp_path):
+    folder = post_folder(tmp_path, "lsb_mv = 1.18082\nrange_mv = lots\n")
+    with pytest.raises(CrossingError, match="not a figure"):
+        crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0, folder)
+
+
+def test_cut_line_with_missing_or_doubled_post_fails(tmp_path):
+    with pytest.raises(CrossingError, match="0 run folders"):
+        crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0, tmp_path / "none")
+    folder = post_folder(tmp_path, "lsb_mv = 1\n", runs=("a", "b"))
+    with pytest.raises(CrossingError, match="2 run folders"):
+        crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0, folder)
+    empty = tmp_path / "empty" / "spec" / "trim"
+    (empty / "run").mkdir(parents=True)
+    with pytest.raises(CrossingError, match="no such file"):
+        crossings.read_output(CUT_TRIM, "trim", "ss_hot_low_supply", 0, empty)

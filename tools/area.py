@@ -6,8 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN_CORE_UM2 = 8153.2   # arclo_core as drawn (signoff, layout/arclo_core.py)
-CORE_FACTOR = 2.86        # drawn core over its devices' own area, printed below
+DRAWN_CORE_UM2 = 8172.0   # arclo_core as drawn (signoff, layout/arclo_core.py): 56.20 x 145.41 um
+DRAWN_REPLICA_UM2 = 18339.0   # arclo_replica as drawn (layout/arclo_replica.py): 231.41 x 79.25 um
+CORE_FACTOR = 2.87        # drawn core over its devices' own area, printed below
 
 
 def device_area(line):
@@ -71,7 +72,10 @@ def main(argv=None):
         print(f"area: the core's factor {factor:.2f} differs from CORE_FACTOR {CORE_FACTOR}", file=sys.stderr)
         return 1
     rest = 0.0
-    for name in ("arclo_bias", "arclo_rfin", "arclo_replica", "arclo_trimdac", "arclo_comp"):
+    replica = total(cells, "arclo_replica")
+    print(f"arclo_replica: devices {replica:.0f} um^2, drawn {DRAWN_REPLICA_UM2:.0f} um^2, "
+          f"factor {DRAWN_REPLICA_UM2 / replica:.2f}")
+    for name in ("arclo_bias", "arclo_rfin", "arclo_trimdac", "arclo_comp"):
         devices = total(cells, name)
         rest += devices * factor
         print(f"{name}: devices {devices:.0f} um^2, estimate {devices * factor:.0f} um^2")

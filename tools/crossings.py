@@ -90,8 +90,49 @@ def read_figures(body, condition=""):
     return figures
 
 
-def read_output(text, bench, crossing, status):
-    """Figures and failure message of one `signoff sim` run, from its output and exit status."""
+# signoff sim cuts a long line after a figure: "name=value and 9 more"
+CUT = re.compile(r"(?P<value>\S+) and (?P<more>\d+) more")
+POST_LINE = re.compile(rf"\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>{NUMBER})\s*")
+
+
+def cut_line(body):
+    """The body of a printed line up to where signoff sim cut it, and whether it was cut."""
+    tokens = body.split(", ")
+    match = CUT.fullmatch(tokens[-1].partition("=")[2])
+    if not match:
+        return body, False
+    name = tokens[-1].partition("=")[0]
+    return ", ".join(tokens[:-1] + [f"{name}={match['value']}"]), True
+
+
+def read_post(folder):
+    """The post's figures of the one run in folder (signoff's run folders under spec/BENCH/)."""
+    folder = Path(folder)
+    runs = sorted(path for path in folder.glob("*") if path.is_dir()) if folder.is_dir() else []
+    if len(runs) != 1:
+        raise CrossingError(f"{folder}: {len(runs)} run folders, expected one")
+    post = runs[0] / "post.log"
+    if not post.is_file():
+        raise CrossingError(f"{post}: no such file")
+    figures = []
+    for line in post.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = POST_LINE.fullmatch(line)
+        if not match:
+            raise CrossingError(f"{post}: not a figure: {line.strip()!r}")
+        figures.append(Figure("", match["name"], match["value"]))
+    if not figures:
+        raise CrossingError(f"{post}: no figures")
+    return figures
+
+
+def read_output(text, bench, crossing, status, runs=None):
+    """Figures and failure message of one `signoff sim` run, from its output and exit status.
+
+    A line that signoff sim cut short is completed from the post's own log in runs, the bench's
+    folder of run folders.
+    """
     head = re.compile(rf"{re.escape(bench)} {re.escape(crossing)}(?: (?P<condition>[^:]+))?: (?P<body>.*)")
     said = [line.strip() for line in text.splitlines() if line.strip()]
     lines = [match for match in (head.fullmatch(line) for line in said) if match]
@@ -102,18 +143,29 @@ def read_output(text, bench, crossing, status):
         raise CrossingError(f"no line for bench {bench} at {crossing} in the output")
     figures = []
     for match in lines:
-        figures += read_figures(match["body"], match["condition"] or "")
+        body, was_cut = cut_line(match["body"])
+        condition = match["condition"] or ""
+        line = read_figures(body, condition)
+        if was_cut:
+            if runs is None:
+                raise CrossingError(f"the line of {bench} at {crossing} is cut short, and no run folder was given")
+            if len(lines) != 1:
+                raise CrossingError(f"the line of {bench} at {crossing} is cut short among {len(lines)} lines")
+            shown = {figure.name for figure in line}
+            line += [Figure(condition, figure.name, figure.value) for figure in read_post(runs)
+                     if figure.name not in shown]
+        figures += line
     return figures, ""
 
 
-def read_log(path, bench, crossing, status):
+def read_log(path, bench, crossing, status, runs=None):
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"{path}: no such log")
     text = path.read_text()
     if status == 0 and not text.strip():
         raise CrossingError(f"{path}: empty log")
-    return read_output(text, bench, crossing, status)
+    return read_output(text, bench, crossing, status, runs)
 
 
 # the record
@@ -223,7 +275,8 @@ def run_one(bench, flags, crossing, vdd, out):
         return Run(crossing, bench, command, failure=f"signoff sim did not start: {error}")
     log.write_text(done.stdout)
     try:
-        figures, failure = read_log(log, bench, crossing, done.returncode)
+        figures, failure = read_log(log, bench, crossing, done.returncode,
+                                    ROOT / out / crossing / bench / "spec" / bench)
     except CrossingError as error:
         return Run(crossing, bench, command, failure=f"unreadable output ({log}): {error}")
     return Run(crossing, bench, command, figures, failure)

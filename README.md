@@ -59,60 +59,63 @@ gives each device group's part of it.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 34e5f2d,
-with an empty HOME: SIGNOFF PASS on both configurations, 27 of 27 rows of
-signoff/arclo.toml met with faults 3 of 3 caught, and signoff/arclo_core.toml
-2 of 2 with its fault caught. The run took 28.5 minutes of wall time on 8 cores
-and 203 CPU-minutes of user time (see CI time). The figures are those of the
-earlier clean-clone runs of ff34248 and c84d1ec to the digits shown. The mixer core
-is the extracted layout with its wiring capacitance in every bench that
-includes it ("extracted core"); the other blocks are schematics. "Model" rows
-come from the Verilog-A model, its parameters from block simulations on the
-extracted core at the same corner. Worst is over the four corners (tt; ss_cold
-1.62 V, -40 C, passives high; ff_hot 1.98 V, 105 C, passives low; ff_cold
-1.98 V, -40 C, passives low) and the fixed-seed mismatch samples where a row
-has them.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 16b328e,
+with an empty HOME: SIGNOFF PASS on the three configurations, 27 of 27 rows of
+signoff/arclo.toml met with faults 3 of 3 caught, signoff/arclo_core.toml 2 of
+2 and signoff/arclo_replica.toml 2 of 2, each with its layout fault caught. The
+run took 29.4 minutes of wall time on 8 cores and 210 CPU-minutes of user time
+(see CI time). The mixer core and the replica are their extracted layouts with
+their wiring capacitance in every bench that includes them ("extracted"); the
+bias, input network, trim DAC and comparator are schematics. "Model" rows come
+from the Verilog-A model, its parameters from block simulations on the
+extracted blocks at the same corner. Worst is over the four corners (tt;
+ss_cold 1.62 V, -40 C, passives high; ff_hot 1.98 V, 105 C, passives low;
+ff_cold 1.98 V, -40 C, passives low) and the fixed-seed mismatch samples where
+a row has them.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 16.22 dB | tt | met, extracted core |
-| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.77 dB | ff_hot (17.95 at ss_cold) | met, extracted core |
-| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 25.01 MHz | ss_cold | met, extracted core |
-| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 26.79 MHz | ss_cold | met, extracted |
-| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.92 nV/rtHz | ff_hot | met, extracted core |
-| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 0.91 mV | ss_cold sample 1 | met, extracted core |
-| offset_pretrim: IF offset before trim (reported) | none | -13.93 to 7.81 mV | 8 samples | reported, extracted core |
-| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 2.71 mV | tt sample 5 | met, model fed by the extracted core |
-| offset_trim_stretch (stretch) | <= 5 mV | 2.71 mV | tt sample 5 | met, model |
-| cal_time: reset release to DONE, 2 samples a corner | <= 320 ns | 265.3 ns | every corner | met, extracted core |
-| supply_current at tt | <= 1 mA | 0.656 mA | tt | met, extracted core |
-| trim_range: span each side of mid code at 1.62 V, levels with the LO running, 2 samples | >= 30 mV | 32.35 mV | ff_hot, sample 1 | met, extracted core |
-| trim_lsb: largest step, 1.62 to 1.98 V, levels with the LO running, 2 samples | <= 1.5 mV | 1.404 mV | ss_cold, 1.98 V, sample 2 (code 7 to 8) | met, extracted core |
+| function_tt: whole chain at typical (search, load, mix) | >= 6 dB | 16.19 dB | tt | met, extracted |
+| conversion_gain: RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.73 dB | ff_hot (17.92 at ss_cold) | met, extracted |
+| if_bandwidth: IF -3 dB, quad held | >= 20 MHz | 24.76 MHz | ss_cold | met, extracted |
+| core_bandwidth: the drawn core alone (signoff/arclo_core.toml) | >= 20 MHz | 26.51 MHz | ss_cold | met, extracted |
+| replica_drawn_phase_margin: the drawn replica alone (signoff/arclo_replica.toml), the other blocks schematics | >= 60 deg | 64.0 deg | ff_hot | met, extracted |
+| input_noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.98 nV/rtHz | ff_hot | met, extracted |
+| offset_trim: IF offset after the search, 2 samples a corner | <= 10 mV | 1.48 mV | ss_cold sample 1 | met, extracted |
+| offset_pretrim: IF offset before trim (reported) | none | -6.26 to 15.53 mV | 8 samples | reported, extracted |
+| offset_trim_model: after the search on the model, 12 samples a corner | <= 10 mV | 1.87 mV | ss_cold sample 5 | met, model fed by the extracted blocks |
+| offset_trim_stretch (stretch) | <= 5 mV | 1.87 mV | ss_cold sample 5 | met, model |
+| cal_time: reset release to DONE, 2 samples a corner | <= 320 ns | 265.3 ns | every corner | met, extracted |
+| supply_current at tt | <= 1 mA | 0.656 mA | tt | met, extracted |
+| trim_range: span each side of mid code at 1.62 V, levels with the LO running, 2 samples | >= 30 mV | 32.37 mV | ff_hot, sample 1 | met, extracted |
+| trim_lsb: largest step, 1.62 to 1.98 V, levels with the LO running, 2 samples | <= 1.5 mV | 1.382 mV | ss_cold, 1.98 V, sample 2 (code 11 to 12) | met, extracted |
 | comparator_offset: sigma of 20 samples | <= 2 mV | 0.759 mV | tt | met, schematic |
-| replica_phase_margin (double injection), quad held | >= 60 deg | 65.6 deg | ff_hot | met, extracted core |
-| replica_phase_margin_crossing (the project's row): LOP and LON at the LO common mode | >= 60 deg | 65.7 deg | ff_hot | met, extracted core |
-| startup_settle: IF common mode within 10 mV | <= 1000 ns | 628 ns | ss_cold | met, extracted core |
-| if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.056 to 1.099 V | ss_cold | met, extracted core |
-| model_gain: model against transistors, conversion gain | <= 1 dB | 0.133 dB | ff_hot (0.111 to 0.133) | met, model |
-| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.15 dBm | ff_cold (-3.71 at ff_hot) | met, model |
-| iip3_model_fit (the project's row): the model's IIP3 in closed form from its pair sweep and coupling | >= -8 dBm | -5.97 dBm | ff_cold (-3.54 at ff_hot) | met, model |
-| iip3_stretch (stretch) | >= -3 dBm | -6.15 dBm | ff_cold | missed, model |
+| replica_phase_margin (double injection), quad held | >= 60 deg | 63.7 deg | ff_hot | met, extracted |
+| replica_phase_margin_crossing (the project's row): LOP and LON at the LO common mode | >= 60 deg | 63.8 deg | ff_hot | met, extracted |
+| startup_settle: IF common mode within 10 mV | <= 1000 ns | 806 ns | ss_cold | met, extracted |
+| if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.046 to 1.088 V | ss_cold | met, extracted |
+| model_gain: model against transistors, conversion gain | <= 1 dB | 0.133 dB | ff_hot (0.097 to 0.133) | met, model |
+| iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.12 dBm | ff_cold (-3.70 at ff_hot) | met, model |
+| iip3_model_fit (the project's row): the model's IIP3 in closed form from its pair sweep and coupling | >= -8 dBm | -5.97 dBm | ff_cold (-3.53 at ff_hot) | met, model |
+| iip3_stretch (stretch) | >= -3 dBm | -6.12 dBm | ff_cold | missed, model |
 | logic_bench: search around the model in d_cosim, 336 checks | 0 failures | 0 | tt | met, model |
 | logic_reset: unknown outputs after reset (Icarus) | 0 | 0 | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (sky130hd, 20 ns, 5% derate) | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | setup slow, hold fast | met |
-| replica_copy_error (the project's row), nominal devices | within +-10 mV | 5.22 mV | ss_cold | met, extracted core |
-| replica_copy_error_sigma (the project's row): sigma of 12 samples | <= 15 mV | 6.88 mV | ss_cold | met, extracted core |
-| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.395 V, 0.540 V | ss_cold, ff_hot | met, extracted core |
+| replica_copy_error (the project's row), nominal devices | within +-10 mV | -0.070 mV | ss_cold | met, extracted |
+| replica_copy_error_sigma (the project's row): sigma of 12 samples | <= 15 mV | 5.60 mV | ss_cold | met, extracted |
+| vlg_low_margin, vlg_high_margin (the project's rows) | >= 0.1 V | 0.396 V, 0.540 V | ss_cold, ff_hot | met, extracted |
 
 The IF common mode at each corner, mean and sigma over the 12 samples (from
 the mean +- 3 sigma that signoff judges), and the copy error's sigma: tt
-1.077 V, 5.7 mV, 5.2 mV; ss_cold 1.077 V, 7.3 mV, 6.9 mV; ff_hot 1.075 V,
-4.8 mV, 4.1 mV; ff_cold 1.072 V, 5.2 mV, 4.5 mV. The DAC master's two fewer
-instances redrew every later device's mismatch in CI's fixed seeds, so these
-samples are another chip than those of the run before (sigma 8.3 to 11.7 mV);
-twelve samples fix a sigma only to about 20%. The phase margin, held and at
-the LO crossing: tt 69.2 and 69.3 deg, ss_cold 76.0 and 77.2 deg, ff_hot 65.6
-and 65.7 deg, ff_cold 68.6 and 68.6 deg.
+1.069 V, 6.1 mV, 4.5 mV; ss_cold 1.067 V, 7.0 mV, 5.6 mV; ff_hot 1.069 V,
+5.6 mV, 3.9 mV; ff_cold 1.065 V, 6.2 mV, 4.5 mV. The replica's new devices
+redrew every later device's mismatch in CI's fixed seeds, so these samples are
+another chip than those of the run before; twelve samples fix a sigma only to
+about 20%. The nominal copy error is -0.07 to +0.03 mV with the rail include
+and +0.20 to +0.21 mV without it (signoff sim of replica_op, --samples 0, and
+--at rails=0). The phase margin, held and at the LO crossing: tt 66.1 and
+66.1 deg, ss_cold 72.5 and 73.6 deg, ff_hot 63.7 and 63.8 deg, ff_cold 66.4 and
+66.4 deg.
 
 The trim rows in operation at each corner (span at 1.62 V, least of two
 samples, and its margin over 30 mV; largest step at any supply and its margin
@@ -219,45 +222,49 @@ plots from the last `make signoff` (it installs matplotlib).
 
 ### CI time
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| trim | 24 | 56.1 |
-| cal | 8 | 39.0 |
-| startup (12 samples a corner) | 52 | 28.4 |
-| offset_mc | 48 | 24.3 |
-| model | 4 | 16.1 |
-| gain | 4 | 12.4 |
-| noise | 4 | 11.6 |
-| model_pair | 4 | 3.5 |
-| replica_op (12 samples a corner) | 52 | 3.3 |
-| comp | 20 | 3.2 |
-| replica, ifbw, idd, logic, flow, reset | 19 | 3.9 |
-| faults (1 minute), pytest, layout | | the rest |
+| bench | runs | CPU-minutes (16b328e) | before the replica was drawn (34e5f2d) |
+|---|---|---|---|
+| trim | 24 | 53.7 | 56.1 |
+| cal | 8 | 39.1 | 39.0 |
+| startup (12 samples a corner) | 52 | 28.8 | 28.4 |
+| offset_mc | 48 | 27.8 | 24.3 |
+| model | 4 | 17.1 | 16.1 |
+| gain | 4 | 13.4 | 12.4 |
+| noise | 4 | 13.1 | 11.6 |
+| model_pair | 4 | 4.3 | 3.5 |
+| replica_op (12 samples a corner) | 52 | 3.9 | 3.3 |
+| comp | 20 | 2.6 | 3.2 |
+| replica, ifbw, idd, logic, flow, reset | 19 | 4.2 | 3.9 |
+| faults (75 s of wall time), pytest, layout, the core's and the replica's configurations | | the rest | |
 
 The runs of each bench add up the time from each one-thread run's first file
-to its last in the clean-clone CI run of 34e5f2d (eight runs at once, so over
-their CPU time); /usr/bin/time gave 203 CPU-minutes of user time for the whole
-of `.ci/run` and 28.5 minutes of wall time on 8 cores. On 2 cores that
-projects to about 105 minutes against CI's 120. Against the previous run
-(ff34248: 218 CPU-minutes, 30.3 minutes), the noise bench's gain transient runs
-at ngspice's default tolerance with KLU (the same gain and noise at tt in 70%
-of the CPU time), the trim bench's running levels at the default tolerance
-(steps within 0.07 uV, span within 1.4 uV, 89% of the transient's time), and
-the model pair's operating points go straight to gmin stepping (the same gm1
-and gm3 to 1e-10 in 80% of the time). Two more levers were measured and left
-out: a 4 ns step limit in the start-up run saved 13% at tt and nothing at
-ss_cold, and ending it at 1200 ns instead of 1600 ns would move the common
-mode it reads by up to 1.7 mV (ss_cold, sample 7: 1.0778 V at 1200 ns,
-1.0762 V at 1600 ns, still drifting). A 60 ps or a 20 ps step limit in the cal
-run cost more than its 30 ps (337 and 308 against 250 CPU-seconds at tt).
-signoff starts the benches in the order of the rows, so the model bench's four
-runs of about 4.4 minutes start last and set the end of the run.
+to its last in the clean-clone CI run of 16b328e (eight runs at once, so over
+their CPU time); /usr/bin/time gave 210 CPU-minutes of user time for the whole
+of `.ci/run` and 29.4 minutes of wall time on 8 cores (34e5f2d, before the
+replica was drawn: 203 CPU-minutes and 28.5 minutes). On 2 cores that projects
+to about 108 minutes against CI's 120. The extracted replica holds 208
+devices against the schematic's 148 (34 end dummies, and the amplifier's
+second stage and inputs as separate fingers); its dummies were cut from 94 by
+drawing its long units in longer rows (doc/failures/layout_replica_rows.rst).
+The run before that took back CPU where the figures hold: the noise bench's
+gain transient runs at ngspice's default tolerance with KLU (the same gain and
+noise at tt in 70% of the CPU time), the trim bench's running levels at the
+default tolerance (steps within 0.07 uV, span within 1.4 uV, 89% of the
+transient's time), and the model pair's operating points go straight to gmin
+stepping (the same gm1 and gm3 to 1e-10 in 80% of the time). Two more levers
+were measured and left out: a 4 ns step limit in the start-up run saved 13% at
+tt and nothing at ss_cold, and ending it at 1200 ns instead of 1600 ns would
+move the common mode it reads by up to 1.7 mV (ss_cold, sample 7: 1.0778 V at
+1200 ns, 1.0762 V at 1600 ns, still drifting). A 60 ps or a 20 ps step limit
+in the cal run cost more than its 30 ps (337 and 308 against 250 CPU-seconds
+at tt). signoff starts the benches in the order of the rows, so the model
+bench's four runs of about 4.4 minutes start last and set the end of the run.
 
 The aim of about 160 CPU-minutes was set on another machine, where a
 clean-clone run of 88ea299 took 20.8 minutes and 150 CPU-minutes; on this
 machine about the same benches (the CI run of c0c857a) took about 184
 CPU-minutes without the model fault's runs that hit their limit, so this
-machine's figures run about 1.2 times that machine's. 203 here is about 165
+machine's figures run about 1.2 times that machine's. 210 here is about 170
 there.
 
 ## Layout of the sources
@@ -265,11 +272,11 @@ there.
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit for each analog block |
-| top/ | the hard block `arclo`; `arclo_analog` (the analog blocks with the code and comparator enable as pins, for the model's block runs and offset_mc); `arclo_cshort` (coupling capacitors shorted, for ifbw, noise and the pair's sweeps); the co-simulated search |
+| top/ | the hard block `arclo`; `arclo_analog` (the analog blocks with the code and comparator enable as pins, for the model's block runs and offset_mc); `arclo_cshort` (coupling capacitors shorted, for ifbw, noise and the pair's sweeps); `arclo_rails` (each block's supply straps to one star point, estimated until the top level is drawn, also used by benches/replica.sp); the co-simulated search |
 | model/ | the Verilog-A model (OpenVAF) |
 | flow/ | the search logic through the stock OpenROAD flow (sky130hd, 20 ns, slow and fast corners, 5% derate) |
 | logic/ | the search (`arclo_cal.sv`), its d_cosim wrapper and Icarus benches |
-| layout/ | the gdstk script of the mixer core and its picture |
+| layout/ | the gdstk scripts of the mixer core and the replica (the replica's takes the core's drawing helpers) and their pictures |
 | benches/ | plain ngspice decks, one for each figure |
 | tools/ | gm/ID tables from ngspice sweeps (`make gmid`, written to build/gmid), bench measurements, the model bench, offset_mc, the logic bench around the model, the crossing runner, the datasheet plots, the area estimate |
 | tests/ | pytest tests; cases/ holds the project's own test decks, faults/ the planted bugs |

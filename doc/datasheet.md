@@ -39,39 +39,43 @@ DONE, and the searched code returns when LOAD falls.
 
 ## Results
 
-Figures from `signoff run signoff/arclo.toml` in `.ci/run` on a clean clone of commit ff34248; the clean-clone run of 34e5f2d gave the same figures to the digits shown.
-"Extracted" means the mixer core is its extracted layout and the other blocks are schematics;
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 16b328e (signoff/arclo.toml, and
+signoff/arclo_core.toml and signoff/arclo_replica.toml for the drawn blocks' own rows).
+"Extracted" means the mixer core and the replica are their extracted layouts and the other blocks
+are schematics;
 "schematic" that no drawn block is involved; "model" that the figure comes from the Verilog-A
 model with its parameters from block simulations at that corner. Worst is over the four corners and
 the fixed-seed mismatch samples where a row has them.
 
 | figure | limit | worst | where | from |
 |---|---|---|---|---|
-| conversion gain, RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.77 dB (16.22 at tt, 17.95 at ss_cold) | ff_hot | extracted |
-| IF -3 dB bandwidth, quad held | >= 20 MHz | 25.01 MHz | ss_cold | extracted |
-| input-referred noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.92 nV/rtHz | ff_hot | extracted |
-| IF offset after trim, 2 samples a corner | <= 10 mV | 0.91 mV | ss_cold | extracted |
-| IF offset after trim, 12 samples a corner | <= 10 mV | 2.71 mV | tt | model, fed by extracted |
-| IF offset before trim, 8 samples | reported | -13.93 to 7.81 mV | | extracted |
+| conversion gain, RF pins to IF at 10 MHz, after calibration | >= 6 dB | 13.73 dB (16.19 at tt, 17.92 at ss_cold) | ff_hot | extracted |
+| IF -3 dB bandwidth, quad held | >= 20 MHz | 24.76 MHz | ss_cold | extracted |
+| input-referred noise at 5 MHz (an estimate from .noise) | <= 15 nV/rtHz | 13.98 nV/rtHz | ff_hot | extracted |
+| IF offset after trim, 2 samples a corner | <= 10 mV | 1.48 mV | ss_cold | extracted |
+| IF offset after trim, 12 samples a corner | <= 10 mV | 1.87 mV | ss_cold | model, fed by extracted |
+| IF offset before trim, 8 samples | reported | -6.26 to 15.53 mV | | extracted |
 | calibration time from reset release | <= 320 ns | 265.3 ns | every corner | extracted |
 | supply current, tt, 1.8 V, 27 C | <= 1 mA | 0.656 mA | tt | extracted |
-| trim span each side at 1.62 V, LO running | >= 30 mV | 32.35 mV | ff_hot | extracted |
-| largest trim step, 1.62 to 1.98 V, LO running | <= 1.5 mV | 1.404 mV | ss_cold, 1.98 V | extracted |
+| trim span each side at 1.62 V, LO running | >= 30 mV | 32.37 mV | ff_hot | extracted |
+| largest trim step, 1.62 to 1.98 V, LO running | <= 1.5 mV | 1.382 mV | ss_cold, 1.98 V | extracted |
 | comparator offset, sigma of 20 samples | <= 2 mV | 0.759 mV | tt | schematic |
-| IIP3, tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.15 dBm (-3.71 at ff_hot) | ff_cold | model |
-| IIP3 of the model in closed form from its parameters | >= -8 dBm | -5.97 dBm (-3.54 at ff_hot) | ff_cold | model |
+| IIP3, tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.12 dBm (-3.70 at ff_hot) | ff_cold | model |
+| IIP3 of the model in closed form from its parameters | >= -8 dBm | -5.97 dBm (-3.53 at ff_hot) | ff_cold | model |
 | model gain against the transistors | <= 1 dB | 0.133 dB | ff_hot | model and extracted |
-| replica loop phase margin, quad held and at the LO crossing | >= 60 deg | 65.6 deg | ff_hot | extracted |
-| start-up settle of the IF common mode | <= 1000 ns | 628 ns | ss_cold | extracted |
-| IF common mode, quad held, mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.056 to 1.099 V | ss_cold | extracted |
-| IF common mode's sigma over mismatch (replica copy error) | <= 15 mV | 6.9 mV | ss_cold | extracted |
+| replica loop phase margin, quad held and at the LO crossing | >= 60 deg | 63.7 deg | ff_hot | extracted |
+| start-up settle of the IF common mode | <= 1000 ns | 806 ns | ss_cold | extracted |
+| IF common mode, quad held, mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.046 to 1.088 V | ss_cold | extracted |
+| IF common mode's sigma over mismatch (replica copy error) | <= 15 mV | 5.6 mV | ss_cold | extracted |
 | search bench around the model | 0 failures | 0 of 336 checks | tt | model |
 | search logic after the stock flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 6.86 ns, 0.122 ns | slow, fast | flow |
-| drawn core's own IF bandwidth | >= 20 MHz | 26.79 MHz | ss_cold | extracted |
+| drawn core's own IF bandwidth | >= 20 MHz | 26.51 MHz | ss_cold | extracted |
+| drawn replica's own loop phase margin | >= 60 deg | 64.0 deg | ff_hot | extracted |
+| replica copy error, nominal devices | within +-10 mV | -0.070 mV (+0.20 to +0.21 mV without the rail include) | ss_cold | extracted |
 
-The stretch rows: IIP3 of -3 dBm is not met (-6.15 dBm); an offset after trim of 5 mV is met
-(2.71 mV on the model). The IF common mode is 1.072 to 1.077 V on average at the four corners,
-with a sigma of 4.8 to 7.3 mV over mismatch in this draw (8.3 to 11.7 mV in the CI run of c0c857a,
+The stretch rows: IIP3 of -3 dBm is not met (-6.12 dBm); an offset after trim of 5 mV is met
+(1.87 mV on the model). The IF common mode is 1.065 to 1.069 V on average at the four corners,
+with a sigma of 5.6 to 7.0 mV over mismatch in this draw (8.3 to 11.7 mV in the CI run of c0c857a,
 whose samples drew another chip).
 
 ## Corners
@@ -186,8 +190,9 @@ designed for 5% margin: at least 31.5 mV of span at 1.62 V and at most 1.425 mV 
 
 | part | area | source |
 |---|---|---|
-| mixer core (arclo_core, drawn) | 8153 um^2 (56.2 x 145.1 um) | signoff, drawn layout |
-| bias, input network, replica, trim DAC, comparator | about 32,400 um^2 | estimate: device area times the drawn core's 2.86, MIM plates as drawn (tools/area.py) |
+| mixer core (arclo_core, drawn) | 8172 um^2 (56.2 x 145.4 um) | signoff, drawn layout |
+| replica (arclo_replica, drawn) | 18,339 um^2 (231.4 x 79.3 um) | signoff, drawn layout |
+| bias, input network, trim DAC, comparator | about 18,300 um^2 | estimate: device area times the drawn core's 2.87, MIM plates as drawn (tools/area.py) |
 | search logic (arclo_cal) | 910 um^2 of cells, 945 um^2 with taps, 70 cells | stock OpenROAD flow, sky130hd (flow/) |
 
 The analog supply current is 0.66 mA at tt. The logic draws 50 uW at the slow corner and 73 uW at

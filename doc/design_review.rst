@@ -611,14 +611,14 @@ Figures quoted here come from the runs named beside them.
        all of the nominal copy error (5.1 mV at ss_cold, 2.8 mV at tt).
      - The share is built from the DAC's own unit: 31 units and half a unit
        of two units in series (cells/arclo_replica.spice). Nominal copy error
-       on the schematic -0.11 to -0.24 mV at the four corners with the rail
-       include, +0.22 to +0.24 mV without it (signoff sim signoff/arclo.toml
-       replica_op --samples 0 --schematic, --at rails=0 for the second), and
-       -0.01 to -0.20 mV at the six crossings (signoff sim
-       crossings/arclo_crossings.toml replica --schematic). VBP carries about
-       490 um^2 more gate: start-up settles in 781 ns at ss_cold (628 ns on
-       the extracted core before) and 825 ns at sf_typical (620 ns before),
-       against 1000 ns.
+       with the core and the replica extracted -0.07 to +0.03 mV at the four
+       corners with the rail include (clean-clone CI run of 16b328e), +0.20
+       to +0.21 mV without it (signoff sim signoff/arclo.toml replica_op
+       --samples 0 --at rails=0); the crossings are in doc/crossings.csv
+       (make crossings on dc27e7b). VBP carries about 490 um^2 more gate:
+       start-up settles in 806 ns at ss_cold in CI (628 ns before), against
+       1000 ns. The ss_cold mean of the common mode fell from 1.077 V to
+       1.067 V.
      - row replica_copy_error; replica_op and startup at the four corners;
        crossings replica and startup
    * - R7-4, R9-2
@@ -703,6 +703,32 @@ Figures quoted here come from the runs named beside them.
        fails on AABB, a missing dummy, a wrong width, a rotated copy and a
        missing file or cell. The DAC and the comparator join it when drawn.
      - pytest (tests/test_placement.py)
+   * - R9-5
+     - serious
+     - CPU: the drawn blocks slow every whole-chain run; CI must stay under
+       30 minutes on 8 cores and near its CPU aim.
+     - Levers taken before the replica was drawn, each measured: the noise
+       bench's gain transient at the default tolerance with KLU (70% of the
+       CPU time, the same figures at tt), the trim bench's running levels at
+       the default tolerance (89%), the model pair's operating points
+       straight to gmin stepping (80%); clean-clone CI fell from 218 to 203
+       CPU-minutes and 30.3 to 28.5 minutes (34e5f2d). The extracted replica
+       first held 94 end dummies; drawn in longer rows it holds 34
+       (doc/failures/layout_replica_rows.rst). With the core and the
+       replica drawn, clean-clone CI took 210 CPU-minutes and 29.4 minutes
+       (16b328e), about 108 minutes on 2 cores. The start-up run cut to
+       1200 ns was measured and left out: the common mode it reads still
+       drifts, 1.66 mV between 1200 and 1600 ns at ss_cold, sample 7.
+     - .ci/run's wall and user time (README, CI time)
+   * - R10-1
+     - minor
+     - The start-up bench reads the common mode at 1600 ns, where at ss_cold
+       it still drifts: sample 7 moved from 1.0778 V at 1200 ns to 1.0762 V
+       at 1600 ns, still falling about 0.3 mV each 100 ns (found while
+       measuring a shorter run for CPU).
+     - Open: the slow node is not yet identified; the row's margin (1.046 to
+       1.088 V against 0.95 to 1.15 V) is far larger than the drift.
+     - startup bench, ss_cold samples
 
 Common mode with mismatch
 -------------------------
@@ -912,10 +938,21 @@ of 24.0 MHz and a noise estimate of 14.2 nV/rtHz (ff_hot_res_high), an IF
 common mode of 1.060 to 1.091 V and a copy error of 0.39 to 4.22 mV.
 
 The trim bench then changed (R6-3): its rows are now read on running levels,
-and the DAC master has 67 units. ``make crossings`` was not run again after
-that change, so the trim figures of doc/crossings.csv and of the table below
-come from the earlier bench (the held sweep scaled by one running ratio) on
-69 master units.
+and the DAC master has 67 units. The table below still holds the run before
+that change (the held sweep scaled by one running ratio, 69 master units).
+
+``make crossings`` ran again on commit dc27e7b, with the core and the replica
+drawn and extracted, the replica's DAC share of the DAC's own unit, the rail
+include and the trim rows read with the LO running; doc/crossings.csv holds
+that run. All 42 runs gave their figures and every figure meets its row's
+limit (labelled by reading each record). The worst are a phase margin of
+61.97 deg (ff_hot_low_supply; 61.99 at ss_cold_res_low), a start-up settle of
+848.8 ns (sf_typical), a span in operation of 32.45 mV at 1.62 V
+(ff_hot_low_supply), a largest step of 1.225 mV (sf_typical), an IF bandwidth
+of 23.8 MHz and a noise estimate of 14.25 nV/rtHz (ff_hot_res_high), and a
+nominal copy error of -0.049 to +0.081 mV. Its first attempt failed on the
+trim bench at every crossing, since signoff sim cut the bench's printed line
+(doc/failures/crossings_cut_line.rst).
 
 .. list-table::
    :header-rows: 1

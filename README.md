@@ -51,7 +51,7 @@ triode wording is listed as out of reach in signoff/pending.
 The replica is one whole branch of the core, device for device. Its own
 mismatch against the core's moves the IF common mode open loop, so the tail
 fingers are 9/3 um and the load units 15/3 um for area; the common mode's
-sigma over mismatch is 4.8 to 7.3 mV (CI run of ff34248; 8.3 to 11.7 mV on
+sigma over mismatch is 5.6 to 7.0 mV (CI run of 16b328e; 8.3 to 11.7 mV on
 another draw, the CI run of c0c857a), and `make mismatch` (doc/cm_mismatch.txt)
 gives each device group's part of it.
 
@@ -287,9 +287,9 @@ there.
 ## Status
 
 Every row of the specification is built and run. The rows are met at the four
-corners with the core extracted, and the transistor rows at the six crossings
-(recorded before the trim bench read its levels with the LO running, see
-doc/design_review.rst); the stretch row iip3_stretch is not met (-6.1 dBm at
-ff_cold against -3 dBm; it would need degeneration and its noise). One item
-stands in `signoff/pending`: the specification's triode loads, out of reach as
-above. The datasheet is doc/datasheet.md.
+corners with the core and the replica extracted, and the transistor rows at
+the six crossings (make crossings on dc27e7b, doc/crossings.csv); the stretch
+row iip3_stretch is not met (-6.1 dBm at ff_cold against -3 dBm; it would
+need degeneration and its noise). One item stands in `signoff/pending`: the
+specification's triode loads, out of reach as above. The bias, input network,
+trim DAC and comparator are not drawn yet. The datasheet is doc/datasheet.md.

@@ -27,8 +27,8 @@ successive-approximation search around a StrongARM comparator.
 ## Using the block
 
 Apply VDD, IREF and the LO, with the RF input idle at its bias. Hold RST_N low until 1 us after
-VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.63 us at the
-corners and 0.64 us at the worst crossing).
+VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.81 us at the
+corners, CI run of 16b328e, and 0.85 us at the worst crossing, make crossings on dc27e7b).
 Then release RST_N. The search frees itself on the second CLK rising edge, decides one bit every
 two cycles and raises DONE on the fourteenth edge, 265 ns after release at 50 MHz. The comparator
 is clocked only while the search runs, so no calibration clock reaches the IF after DONE.
@@ -176,7 +176,7 @@ supplies reach one star point at the core's pins through an estimated strap
 
 The DAC steers 63 units between IFP and IFN, each a copy of the 67 master units' current. With the
 LO running, both devices of a quad pair conduct at each crossing and bring each step to 0.73 to
-0.83 of its held value (trim bench, CI run of ff34248), so the span and the step are quoted in operation. The trim bench
+0.83 of its held value (trim bench, CI runs of ff34248 and 16b328e), so the span and the step are quoted in operation. The trim bench
 sweeps the 64 codes with the quad held, then runs the LO and reads the levels at codes 0, 31, 32 and
 63 and at both codes of the held sweep's three largest steps, each the mean of 12 LO periods.
 The span is the smaller distance from the mid point (codes 31 and 32) to either end. Both rows are

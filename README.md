@@ -64,7 +64,8 @@ with an empty HOME: SIGNOFF PASS on the three configurations, 27 of 27 rows of
 signoff/arclo.toml met with faults 3 of 3 caught, signoff/arclo_core.toml 2 of
 2 and signoff/arclo_replica.toml 2 of 2, each with its layout fault caught. The
 run took 29.4 minutes of wall time on 8 cores and 210 CPU-minutes of user time
-(see CI time). The mixer core and the replica are their extracted layouts with
+(see CI time); the clean-clone run of 5efcb69 (the crossing runner's fix and
+these docs) gave the same figures in 26.6 minutes and 189 CPU-minutes. The mixer core and the replica are their extracted layouts with
 their wiring capacitance in every bench that includes them ("extracted"); the
 bias, input network, trim DAC and comparator are schematics. "Model" rows come
 from the Verilog-A model, its parameters from block simulations on the
@@ -242,7 +243,9 @@ to its last in the clean-clone CI run of 16b328e (eight runs at once, so over
 their CPU time); /usr/bin/time gave 210 CPU-minutes of user time for the whole
 of `.ci/run` and 29.4 minutes of wall time on 8 cores (34e5f2d, before the
 replica was drawn: 203 CPU-minutes and 28.5 minutes). On 2 cores that projects
-to about 108 minutes against CI's 120. The extracted replica holds 208
+to about 108 minutes against CI's 120. The next clean-clone run, of 5efcb69,
+with the same benches, took 189 CPU-minutes and 26.6 minutes: on this machine
+the same work varies by about 10% from run to run. The extracted replica holds 208
 devices against the schematic's 148 (34 end dummies, and the amplifier's
 second stage and inputs as separate fingers); its dummies were cut from 94 by
 drawing its long units in longer rows (doc/failures/layout_replica_rows.rst).

@@ -43,8 +43,8 @@ XUH1 rnode VBP uhalf VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 
 XUH2 uhalf VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.05 l=20 nf=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ the upper unit of the half
 
 * level shift
-* The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.070 to
-* 1.075 V on average over mismatch in CI). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
+* The loop holds the replica node about 65 mV above the LO common mode (IF common mode 1.065 to
+* 1.069 V on average over mismatch, clean-clone CI run of 16b328e). The shift's current is 17 units on VBP mirrored into the sink, and 17 more
 * return it to the replica node, so the replica sees no net current whatever the unit current is.
 * These units keep 0.6/11.4 um: at the DAC's 1.05/20 um their gate load on VBP took start-up to
 * 973 ns at ss_cold. Their currents cancel at the replica node whatever their size.
@@ -89,7 +89,7 @@ XCSR rsh rnode sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF across XSR: keeps the
 
 * first stage
 XAT atail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=3 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ one bias finger: 6.25 uA, so gm1 keeps the loop's crossing below the VLG pole
-XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=8.66 l=2 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ inputs near 1.0 V; 17 um^2 for offset, which moves the common mode one to one
+XA1 a1 locm atail VSS sky130_fd_pr__nfet_01v8 w=8.66 l=2 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ inputs near 1.0 V; 17 um^2 for offset, which moves the common mode one to one; drawn as four fingers of 2.165 um a device, AABBBBAA
 XA2 a2 rsh atail VSS sky130_fd_pr__nfet_01v8 w=8.66 l=2 nf=1 ad=2.51 as=2.51 pd=17.9 ps=17.9 $ as XA1
 XA3 a1 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, LVT for headroom at 1.62 V; 8 um^2 for offset
 XA4 a2 a1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XA3

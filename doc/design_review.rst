@@ -686,7 +686,7 @@ Figures quoted here come from the runs named beside them.
        one point (doc/failures/core_supply_ring.rst). By hand from the drawn
        widths: core tail sources 0.01 to 0.03 mV above VSS at 340 uA, load
        sources 0.03 to 0.05 mV below VDD; replica tail sources 8.8 uV at
-       167 uA, load sources 17.5 uV at 97 uA (the working in each script).
+       167 uA, load sources 12.6 uV at 97 uA (the working in each script).
        The two differ by 0.03 mV at most; both are added to the rail
        include as resistances in series with each block's straps. No rc
        extraction was run.

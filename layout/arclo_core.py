@@ -486,6 +486,22 @@ def ring_tie(d, x, side):
 
 # resistors
 
+def resistor_head(d, sx, w, end, h0, h1):
+    """Contacts of one res_high_po head (a 2.0 um licon slot, li, mcon); returns its met1."""
+    slot0, slot1 = (h1 - 2000, h1) if end == "bottom" else (h0, h0 + 2000)
+    if w >= 1410:
+        for sx0 in (sx + 255, sx + w - 255 - 190):
+            d.rect("licon", sx0, slot0, sx0 + 190, slot1)
+    else:
+        sx0 = sx + down((w - 190) // 2)
+        d.rect("licon", sx0, slot0, sx0 + 190, slot1)
+    li0, li1 = (h0, h1 + 80) if end == "bottom" else (h0 - 80, h1)
+    d.rect("li", sx, li0, sx + w, li1)
+    m0, m1 = (h0 + 30, h1 + 55) if end == "bottom" else (h0 - 55, h1 - 30)
+    d.cuts("mcon", (sx + 80, m0 + 60, sx + w - 80, m1 - 60), MCON, MCON_SPACE)
+    return d.rect("met1", sx + 50, m0, sx + w - 50, m1)
+
+
 def resistor_array(d, centre_x, bottom_y, w, segment, vdd):
     """Dummy, RP segments, RN segments, dummy, mirrored about the centre line.
 
@@ -509,18 +525,7 @@ def resistor_array(d, centre_x, bottom_y, w, segment, vdd):
         body1 = body0 + segment
         d.rect("poly_res", sx, body0, sx + w, body1)
         for end, (h0, h1) in (("bottom", (bottom_y, body0)), ("top", (body1, bottom_y + length))):
-            slot0, slot1 = (h1 - 2000, h1) if end == "bottom" else (h0, h0 + 2000)
-            if w >= 1410:
-                for sx0 in (sx + 255, sx + w - 255 - 190):
-                    d.rect("licon", sx0, slot0, sx0 + 190, slot1)
-            else:
-                sx0 = sx + down((w - 190) // 2)
-                d.rect("licon", sx0, slot0, sx0 + 190, slot1)
-            li0, li1 = (h0, h1 + 80) if end == "bottom" else (h0 - 80, h1)
-            d.rect("li", sx, li0, sx + w, li1)
-            m0, m1 = (h0 + 30, h1 + 55) if end == "bottom" else (h0 - 55, h1 - 30)
-            d.cuts("mcon", (sx + 80, m0 + 60, sx + w - 80, m1 - 60), MCON, MCON_SPACE)
-            heads[(k, end)] = d.rect("met1", sx + 50, m0, sx + w - 50, m1)
+            heads[(k, end)] = resistor_head(d, sx, w, end, h0, h1)
     d.rect("npc", x0 - 95, bottom_y - 95, x1 + 95, bottom_y + length + 95)
     d.rect("psdm", x0 - 110, bottom_y - 110, x1 + 110, bottom_y + length + 110)
     d.rect("rpm", x0 - 200, bottom_y - 200, x1 + 200, bottom_y + length + 200)

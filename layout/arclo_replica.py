@@ -194,18 +194,7 @@ def res_strip(d, sx, y0, w, body):
     d.rect("poly_res", sx, body0, sx + w, body1)
     heads = {}
     for end, (h0, h1) in (("bottom", (y0, body0)), ("top", (body1, y0 + length))):
-        slot0, slot1 = (h1 - 2000, h1) if end == "bottom" else (h0, h0 + 2000)
-        if w >= 1410:
-            for sx0 in (sx + 255, sx + w - 255 - 190):
-                d.rect("licon", sx0, slot0, sx0 + 190, slot1)
-        else:
-            sx0 = sx + down((w - 190) // 2)
-            d.rect("licon", sx0, slot0, sx0 + 190, slot1)
-        li0, li1 = (h0, h1 + 80) if end == "bottom" else (h0 - 80, h1)
-        d.rect("li", sx, li0, sx + w, li1)
-        m0, m1 = (h0 + 30, h1 + 55) if end == "bottom" else (h0 - 55, h1 - 30)
-        d.cuts("mcon", (sx + 80, m0 + 60, sx + w - 80, m1 - 60), MCON, MCON_SPACE)
-        heads[end] = d.rect("met1", sx + 50, m0, sx + w - 50, m1)
+        heads[end] = core.resistor_head(d, sx, w, end, h0, h1)
     return heads
 
 

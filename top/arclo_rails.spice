@@ -20,10 +20,10 @@
 RCOREN VSS VSS_CORE {1u + rails * 0.08}
 RCOREP VDD VDD_CORE {1u + rails * 0.23}
 * the replica beside the core: met4, 10 um wide over 20 um, 2 squares, 0.094 ohm on each rail; inside,
-* by hand (layout/arclo_replica.py), 8.8 uV from the tail sources to VSS at 167 uA and 17.5 uV from
-* VDD to the load sources at 97 uA: about 0.053 and 0.18 ohm more
+* by hand (layout/arclo_replica.py), 8.8 uV from the tail sources to VSS at 167 uA and 12.6 uV from
+* VDD to the load sources at 97 uA: about 0.053 and 0.13 ohm more
 RREPN VSS VSS_REPLICA {1u + rails * 0.147}
-RREPP VDD VDD_REPLICA {1u + rails * 0.274}
+RREPP VDD VDD_REPLICA {1u + rails * 0.224}
 * the bias: met4, 5 um wide over 20 um, 4 squares
 RBIASN VSS VSS_BIAS {1u + rails * 0.19}
 RBIASP VDD VDD_BIAS {1u + rails * 0.19}

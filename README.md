@@ -245,7 +245,15 @@ of `.ci/run` and 29.4 minutes of wall time on 8 cores (34e5f2d, before the
 replica was drawn: 203 CPU-minutes and 28.5 minutes). On 2 cores that projects
 to about 108 minutes against CI's 120. The next clean-clone run, of 5efcb69,
 with the same benches, took 189 CPU-minutes and 26.6 minutes: on this machine
-the same work varies by about 10% from run to run. The extracted replica holds 208
+the same work varies by about 10% from run to run. The last clean-clone run,
+of bd7fbc7 (the replica's VDD strap at 0.224 ohm for its redrawn drop, comments,
+one shared layout helper with both GDS files unchanged byte for byte), ended
+SIGNOFF PASS on the three configurations but took 35.0 minutes and 247
+CPU-minutes: over the 30 minutes aimed at. Its benches slowed unevenly against
+the run before (trim 53.7 to 70.8 and start-up 28.8 to 37.7 CPU-minutes, cal
+39.1 to 38.9) for the same netlists but one strap resistance, which points at
+the machine's load rather than the change; it was not run again. Its nominal
+copy error is -0.17 to -0.02 mV. The extracted replica holds 208
 devices against the schematic's 148 (34 end dummies, and the amplifier's
 second stage and inputs as separate fingers); its dummies were cut from 94 by
 drawing its long units in longer rows (doc/failures/layout_replica_rows.rst).

@@ -1,7 +1,8 @@
 ARCLO start-up
 * The supply rises from 0 to vdd in 100 ns with the quad held and the search in
-* reset. The post finds when the IF common mode stays within 10 mV of its final
-* value, and that value.
+* reset. IREF flows at its full value from t = 0, before the supply rises. The
+* post finds when the IF common mode stays within 10 mV of its final value, and
+* that value.
 .include ../top/arclo.spice
 .param ramp=1 t_ramp=100n lo_held=1 rf_amp=0 rf_hz=2.41G code_flip=0 t_release=1 load=0
 .param ci5=0 ci4=0 ci3=0 ci2=0 ci1=0 ci0=0

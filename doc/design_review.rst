@@ -729,6 +729,12 @@ Figures quoted here come from the runs named beside them.
      - Open: the slow node is not yet identified; the row's margin (1.046 to
        1.088 V against 0.95 to 1.15 V) is far larger than the drift.
      - startup bench, ss_cold samples
+   * - R11-1
+     - minor
+     - IREF rising with VDD: VBP starts near VDD and the IF common mode fails
+       to settle within the 1 us reset hold.
+     - Documented: IREF flows before VDD rises (datasheet, README).
+     - startup bench (IREF from t = 0)
 
 Common mode with mismatch
 -------------------------

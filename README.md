@@ -93,7 +93,7 @@ a row has them.
 | comparator_offset: sigma of 20 samples | <= 2 mV | 0.759 mV | tt | met, schematic |
 | replica_phase_margin (double injection), quad held | >= 60 deg | 63.7 deg | ff_hot | met, extracted |
 | replica_phase_margin_crossing (the project's row): LOP and LON at the LO common mode | >= 60 deg | 63.8 deg | ff_hot | met, extracted |
-| startup_settle: IF common mode within 10 mV | <= 1000 ns | 806 ns | ss_cold | met, extracted |
+| startup_settle: IF common mode within 10 mV, IREF flowing before VDD rises, 100 ns supply ramp | <= 1000 ns | 806 ns | ss_cold | met, extracted |
 | if_common_mode, quad held: mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.046 to 1.088 V | ss_cold | met, extracted |
 | model_gain: model against transistors, conversion gain | <= 1 dB | 0.133 dB | ff_hot (0.097 to 0.133) | met, model |
 | iip3: two tones at 2.410 and 2.411 GHz, 100 ohm differential | >= -8 dBm | -6.12 dBm | ff_cold (-3.70 at ff_hot) | met, model |
@@ -177,7 +177,7 @@ and -5.35 dBm at tt, ss_cold, ff_hot and ff_cold, so the model is 0.76 and
 | IFP, IFN | output | IF, common mode near 1.05 V; rated for 1 pF to VSS each and 20 kohm across |
 | IREF | input | 50 uA into a diode-connected NMOS |
 | CLK | input | 50 MHz calibration clock |
-| RST_N | input | low holds the search; its rise starts it. RST_N must stay low until 1 us after VDD and the LO are valid |
+| RST_N | input | low holds the search; its rise starts it. RST_N must stay low until 1 us after VDD and the LO are valid, with IREF flowing before VDD rises |
 | LOAD | input | high: the DAC takes CODE_IN (a combinational mux after the search register) |
 | CODE_IN[5:0] | input | code to load |
 | CODE[5:0] | output | the code in use; CODE counts unit currents steered into IFN, so a higher code lowers V(IFP) - V(IFN) |

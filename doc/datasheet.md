@@ -26,9 +26,12 @@ successive-approximation search around a StrongARM comparator.
 
 ## Using the block
 
-Apply VDD, IREF and the LO, with the RF input idle at its bias. Hold RST_N low until 1 us after
-VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.81 us at the
-corners, CI run of 16b328e, and 0.85 us at the worst crossing, make crossings on dc27e7b).
+Apply IREF first, then VDD and the LO, with the RF input idle at its bias. Hold RST_N low until
+1 us after VDD and the LO are valid, so that the replica loop has settled (start-up settle 0.81 us
+at the corners, CI run of 16b328e, and 0.85 us at the worst crossing, make crossings on dc27e7b,
+both with IREF flowing before VDD rises and a 100 ns supply ramp). The 1 us hold and the 0.81 us
+settle hold only in that order: with IREF rising together with VDD, or returning while VDD is up,
+the IF common mode was seen failing to settle within 1 us.
 Then release RST_N. The search frees itself on the second CLK rising edge, decides one bit every
 two cycles and raises DONE on the fourteenth edge, 265 ns after release at 50 MHz. The comparator
 is clocked only while the search runs, so no calibration clock reaches the IF after DONE.
@@ -64,7 +67,7 @@ the fixed-seed mismatch samples where a row has them.
 | IIP3 of the model in closed form from its parameters | >= -8 dBm | -5.97 dBm (-3.53 at ff_hot) | ff_cold | model |
 | model gain against the transistors | <= 1 dB | 0.133 dB | ff_hot | model and extracted |
 | replica loop phase margin, quad held and at the LO crossing | >= 60 deg | 63.7 deg | ff_hot | extracted |
-| start-up settle of the IF common mode | <= 1000 ns | 806 ns | ss_cold | extracted |
+| start-up settle of the IF common mode, IREF flowing before VDD rises, 100 ns supply ramp | <= 1000 ns | 806 ns | ss_cold | extracted |
 | IF common mode, quad held, mean +- 3 sigma of 12 samples | 0.95 to 1.15 V | 1.046 to 1.088 V | ss_cold | extracted |
 | IF common mode's sigma over mismatch (replica copy error) | <= 15 mV | 5.6 mV | ss_cold | extracted |
 | search bench around the model | 0 failures | 0 of 336 checks | tt | model |

@@ -253,7 +253,15 @@ CPU-minutes: over the 30 minutes aimed at. Its benches slowed unevenly against
 the run before (trim 53.7 to 70.8 and start-up 28.8 to 37.7 CPU-minutes, cal
 39.1 to 38.9) for the same netlists but one strap resistance, which points at
 the machine's load rather than the change; it was not run again. Its nominal
-copy error is -0.17 to -0.02 mV. The extracted replica holds 208
+copy error is -0.17 to -0.02 mV. The clean-clone run of 13ebde4 (documents and
+one bench comment, the netlists of bd7fbc7) ended SIGNOFF PASS on the three
+configurations but took 97.0 minutes and 700 CPU-minutes, far over the 30
+minutes aimed at; at that speed 2 cores would not finish within CI's 120. Every
+bench slowed by 2 to 4 times against 16b328e (cal 128.6, trim 205.9, start-up
+115.9, comp 5.2 CPU-minutes), and comp's 20 runs at tt alone on the otherwise
+idle machine afterwards took 6.3 CPU-minutes (2.6 in all of 16b328e's CI) and
+gave the same 0.759 mV: this machine ran each simulation slower. It was not
+run again. The extracted replica holds 208
 devices against the schematic's 148 (34 end dummies, and the amplifier's
 second stage and inputs as separate fingers); its dummies were cut from 94 by
 drawing its long units in longer rows (doc/failures/layout_replica_rows.rst).

@@ -734,7 +734,7 @@ Figures quoted here come from the runs named beside them.
      - IREF rising with VDD: VBP starts near VDD and the IF common mode fails
        to settle within the 1 us reset hold.
      - Documented: IREF flows before VDD rises (datasheet, README).
-     - startup bench (IREF from t = 0)
+     - startup bench, in the documented order only
 
 Common mode with mismatch
 -------------------------

@@ -261,7 +261,9 @@ bench slowed by 2 to 4 times against 16b328e (cal 128.6, trim 205.9, start-up
 115.9, comp 5.2 CPU-minutes, counted as above), and comp's 20 runs at tt alone
 on the otherwise idle machine afterwards took 6.4 CPU-minutes by the same count
 (2.6 in 16b328e's CI) and gave the same 0.759 mV: this machine ran each
-simulation slower. It was not run again. The extracted replica holds 208
+simulation slower. The clean-clone run of 9b9a653 (one review cell and this paragraph changed)
+ended SIGNOFF PASS on the three configurations in 94.1 minutes and 679
+CPU-minutes (cal 137.6, trim 191.0, start-up 98.6, comp 4.5). The extracted replica holds 208
 devices against the schematic's 148 (34 end dummies, and the amplifier's
 second stage and inputs as separate fingers); its dummies were cut from 94 by
 drawing its long units in longer rows (doc/failures/layout_replica_rows.rst).
